@@ -1,0 +1,87 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.waveform import MeasureError
+
+minimum_vpp = 0.120
+excursion_fraction = 0.1
+
+
+def level_crossings(time, values, level):
+    above = values >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    start, stop = values[index], values[index + 1]
+    instants = time[index] + (level - start) * (time[index + 1] - time[index]) / (stop - start)
+    rising = above[index + 1]
+    return instants, rising
+
+
+def rising_crossings(time, values, level):
+    instants, rising = level_crossings(time, values, level)
+    return instants[rising]
+
+
+def trigger_edges(time, trig, supply):
+    swing = trig.max() - trig.min()
+    edges = rising_crossings(time, trig, trig.min() + swing / 2)
+    if swing < supply / 2 or edges.size == 0:
+        raise MeasureError("no trig rising edge in the record")
+    return edges
+
+
+def excursion_span(time, out, fraction=excursion_fraction):
+    magnitude = np.abs(out)
+    beyond = np.nonzero(magnitude > fraction * magnitude.max())[0]
+    return time[beyond[0]], time[beyond[-1]]
+
+
+@dataclass
+class Pulse:
+    vpp: float
+    crossings: np.ndarray
+    rising: np.ndarray
+
+
+def pulse(time, out, edge, stop, label):
+    inside = (time >= edge) & (time <= stop)
+    window_time, window_out = time[inside], out[inside]
+    vpp = window_out.max() - window_out.min() if window_out.size else 0.0
+    if vpp < minimum_vpp:
+        raise MeasureError(f"{label} pulse is missing or under {minimum_vpp * 1e3:.0f} mV "
+                           f"(vpp {vpp * 1e3:.1f} mV)")
+
+    first, last = excursion_span(window_time, window_out)
+    span = (window_time >= first) & (window_time <= last)
+    instants, rising = level_crossings(window_time[span], window_out[span], 0.0)
+    return Pulse(vpp, instants - edge, rising)
+
+
+def crossing_shifts(steady, first):
+    if steady.crossings.size != first.crossings.size:
+        raise MeasureError(f"crossing counts differ: steady pulse {steady.crossings.size}, "
+                           f"first pulse {first.crossings.size}")
+    if first.crossings.size == 0:
+        raise MeasureError("no zero crossing inside the pulse windows")
+
+    nearest = np.argmin(np.abs(first.crossings[:, None] - steady.crossings[None, :]), axis=1)
+    if np.unique(nearest).size != nearest.size:
+        raise MeasureError("zero crossings do not pair one to one by nearest time")
+    if np.any(first.rising != steady.rising[nearest]):
+        raise MeasureError("paired zero crossings run in opposite directions (pulse inverted)")
+    return first.crossings - steady.crossings[nearest]
+
+
+def wake_edges(edges):
+    if edges.size < 2:
+        raise MeasureError("a single trig rising edge in the record, with no idle gap to measure")
+    gap = int(np.argmax(np.diff(edges)))
+    return gap, gap + 1
+
+
+def time_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    area = np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid))
+    return area / (stop - start)
