@@ -15,10 +15,10 @@ xm4 vg tosc vss vss sg13_lv_nmos w=24u l=0.13u ng=12     ; footer, small drop at
 xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; holds n1 high against stage one until released
 
 * m5 releases n1 only once n2 has fallen, so the ring starts from one defined edge
-xd1n tosc_b tosc vss vss sg13_lv_nmos w=0.5u l=0.13u      ; light load on tosc
-xd1p tosc_b tosc vdd vdd sg13_lv_pmos w=1u l=0.13u
-xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=1.5u l=0.13u  ; drives the gate of m5
-xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xd1n tosc_b tosc vss vss sg13_lv_nmos w=1u l=0.13u        ; light load on tosc
+xd1p tosc_b tosc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=3u l=0.13u    ; drives the gate of m5
+xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * tuned header
 xm6 vr vgate vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18    ; sets ring current over vctrl

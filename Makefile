@@ -1,0 +1,50 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := typ_1p20V_27C
+CORNERS := typ_1p20V_27C slow_1p08V_85C slow_1p08V_m40C fast_1p32V_m40C
+PULSE_RUN := build/signoff/pigeon_chirp.sim.pulse/spec/pulse/$(TYPICAL)
+
+include rtl/Makefile.inc
+
+.PHONY: all pulse test install unit signoff pending trim trim-table clean
+all: rtl
+
+# main job: one burst at the typical corner
+pulse:
+	$(SIGNOFF) sim signoff/pigeon_chirp.toml pulse --corner $(TYPICAL) --samples 0
+	$(PYTHON) model/plot_pulse.py $(PULSE_RUN)/pulse.txt build/pulse.png
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; the verdict is the last line of each
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: install unit rtl
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+# trim search outside CI, one corner at a time: make trim CORNER=slow_1p08V_85C
+CORNER ?= $(TYPICAL)
+trim:
+	$(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0
+	mkdir -p results/trim
+	cp build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv
+	grep -E '^(trim_|peak_ghz|bw10_ghz|vpp_mv|duration_ns|psd_line)\w* = ' \
+	  build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt
+	$(PYTHON) model/trim_table.py
+
+clean:
+	rm -rf build

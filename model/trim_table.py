@@ -1,0 +1,54 @@
+import re
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parent.parent
+
+# trim rows in the order of the corners' trim index
+corners = ["typ_1p20V_27C", "slow_1p08V_85C", "slow_1p08V_m40C", "fast_1p32V_m40C"]
+
+# rows with no sweep on record yet
+first_guesses = {
+    "slow_1p08V_85C": (0.0, 3),
+    "slow_1p08V_m40C": (0.0, 3),
+    "fast_1p32V_m40C": (0.6, 0),
+}
+
+
+def swept(corner):
+    path = root / "results" / "trim" / f"{corner}.txt"
+    if not path.is_file():
+        return None
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
+    if "trim_vctrl" not in figures or "trim_code" not in figures:
+        sys.exit(f"trim_table.py: {path} has no trim_vctrl or trim_code")
+    return float(figures["trim_vctrl"]), int(figures["trim_code"])
+
+
+def main():
+    rows = []
+    for index, corner in enumerate(corners):
+        found = swept(corner)
+        source = f"sweep in results/trim/{corner}.csv" if found else "first guess, not swept yet"
+        rows.append((index, corner, *(found or first_guesses[corner]), source))
+
+    def chain(column):
+        text = f"{rows[-1][column]}"
+        for row in reversed(rows[:-1]):
+            text = f"trim == {row[0]} ? {row[column]} : {text}"
+        return text
+
+    lines = ["* trim table, written by model/trim_table.py from results/trim; do not edit by hand"]
+    lines += [f"* row {index} {corner}: vctrl {vctrl:g} V, code {code}, {source}" for index, corner, vctrl, code, source in rows]
+    lines += [
+        ".param trim = 0",
+        f".param vctrl_volts = {{{chain(2)}}}",
+        f".param bank_code = {{{chain(3)}}}",
+        ".param d1_level = {vdd * (bank_code - 2 * floor(bank_code / 2))}",
+        ".param d2_level = {vdd * floor(bank_code / 2)}",
+    ]
+    (root / "benches" / "trim.spice").write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
