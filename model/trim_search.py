@@ -17,7 +17,7 @@ from model.waveform import MeasureError, read
 root = Path(__file__).resolve().parent.parent
 peak_target_ghz = 6.25
 bandwidth_min_ghz = 3.0
-amplitude_min_mv = 120
+amplitude_target_mv = 150
 psd_target_dbm = -43.3
 codes = (0, 1, 2, 3)
 vctrl_steps = 9
@@ -63,11 +63,11 @@ def simulate(point):
 
 
 def shortfall(point):
-    """How far a point misses the rows and the psd target, zero when it meets them all."""
+    """How far a point misses the rows and the amplitude and psd targets, zero when it meets them all."""
     if "failure" in point:
         return np.inf
     return (max(0.0, bandwidth_min_ghz - point["bw10_ghz"]) / bandwidth_min_ghz
-            + max(0.0, amplitude_min_mv - point["vpp_mv"]) / amplitude_min_mv
+            + max(0.0, amplitude_target_mv - point["vpp_mv"]) / amplitude_target_mv
             + max(0.0, point["psd_line_dbm_mhz"] - psd_target_dbm) / 10
             + max(0.0, 5.5 - point["peak_ghz"], point["peak_ghz"] - 7.0) / 1.5)
 

@@ -11,7 +11,7 @@ corners = ["typ_1p20V_27C", "slow_1p08V_85C", "slow_1p08V_m40C", "fast_1p32V_m40
 first_guesses = {
     "slow_1p08V_85C": (0.0, 3),
     "slow_1p08V_m40C": (0.0, 3),
-    "fast_1p32V_m40C": (0.6, 0),
+    "fast_1p32V_m40C": (0.45, 3),
 }
 
 

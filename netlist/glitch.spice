@@ -1,33 +1,35 @@
 .subckt glitch trig d1 d2 tosc vdd vss
 
 * inverter one, trig_b
-xi1n trig_b trig vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; fast, sets tosc's leading edge
-xi1p trig_b trig vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xi1n trig_b trig vss vss sg13_lv_nmos w=8u l=0.13u ng=4  ; fast, sets tosc's leading edge
+xi1p trig_b trig vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * delay, inverters two and three with the bank on b
-xi2n b trig vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2       ; discharges b and the bank, sets the step per code
-xi2p b trig vdd vdd sg13_lv_pmos w=2u l=0.13u           ; returns b and the bank to vdd quickly
-xi3n trig_d b vss vss sg13_lv_nmos w=2u l=0.13u         ; drives the nor input
-xi3p trig_d b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xi2n b trig vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2     ; discharges b and the bank, sets the step per code
+xi2p b trig vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; returns b and the bank to vdd within a 200 mhz low phase
+xi3n trig_d b vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; drives the nor input
+xi3p trig_d b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * bank, binary behind transmission gates
-xt1n b d1 b1 vss sg13_lv_nmos w=2u l=0.13u              ; on resistance well under the cap's delay
+xt1n b d1 b1 vss sg13_lv_nmos w=2u l=0.13u               ; on resistance well under the cap's delay
 xt1p b d1_b b1 vdd sg13_lv_pmos w=4u l=0.13u
 xd1n d1_b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd1p d1_b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xcb1 b1 vss cap_cmim w=6.6u l=6.6u                      ; about 65 fF, near 50 ps a step
-xt2n b d2 b2 vss sg13_lv_nmos w=4u l=0.13u              ; twice bit one for the doubled cap
+xk1 b1 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; holds an unused capacitor at vdd rather than floating
+xcb1 b1 vss cap_cmim w=6.6u l=6.6u                       ; about 65 fF, near 50 ps a step
+xt2n b d2 b2 vss sg13_lv_nmos w=4u l=0.13u               ; twice bit one for the doubled cap
 xt2p b d2_b b2 vdd sg13_lv_pmos w=8u l=0.13u
 xd2n d2_b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd2p d2_b d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xcb2 b2 vss cap_cmim w=9.3u l=9.3u                      ; twice bit one
-xcb0 b vss cap_cmim w=10u l=10u                         ; fixed 150 fF sets the code 0 width
+xk2 b2 d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xcb2 b2 vss cap_cmim w=9.3u l=9.3u                       ; twice bit one
+xcb0 b vss cap_cmim w=10u l=10u                          ; fixed 150 fF sets the code 0 width
 
 * nor, tosc drives the ring and buffer enables
-xn1 tosc trig_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xn2 tosc trig_d vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1 nmid trig_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8  ; stacked pull-up into some 80 fF of enables
-xp2 tosc trig_d nmid vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xn1 tosc trig_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xn2 tosc trig_d vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xp1 nmid trig_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; stacked pull-up into some 200 fF of enables
+xp2 tosc trig_d nmid vdd sg13_lv_pmos w=48u l=0.13u ng=24
 
 * wire loads
 xcwtb trig_b vss cparasitic c=2f

@@ -6,7 +6,7 @@ xdecap vdd vss decap
 
 * routes between blocks
 xcwtrig trig vss cparasitic c=10f
-xcwtosc tosc vss cparasitic c=15f
+xcwtosc tosc vss cparasitic c=25f
 xcwdrv drv vss cparasitic c=20f
 xcwout out vss cparasitic c=30f
 xcwctrl vctrl vss cparasitic c=10f

@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that showed them. Runs marked "block run" were single ngspice runs of the core alone (ring and buffer with an ideal TOSC pulse of 30 ps edges, filter and 50 ohm load), made while designing and not kept as benches.
+
+Ring settled at mid-rail
+------------------------
+
+With 3 um NMOS stages, Rosc of about 1.6 kohm and M5 released together with the footer, every ring node fell to about 0.6 V and stayed there for the whole enable pulse (block run, typical corner, TOSC 300 ps). The burst was 6 mV peak-to-peak. At mid-rail both devices of each stage sit near threshold, so a stage's gain with a 1.6 kohm feedback resistor was under one and the balanced state was stable.
+
+Rosc was raised to about 8 kohm and the stages widened to 6 um and 12 um, which gives each stage a gain well above two at mid-rail. M5 is now released through two inverters after TOSC, so n1 is held at VDD while n2 falls and OSC recovers, and the ring starts from one defined edge. At slow_1p08V_m40C with VCTRL at 0 V, the same core with M5 released together with the footer still stalled (OSC stayed between 0.32 V and 1.13 V, n2 never fell below 0.50 V, DRV stayed under 5 mV, and OUT swung 6.2 mV). With the delayed release the ring swung from 0.06 V to 1.09 V and OUT reached 70 mV (block runs).
+
+Enabling pulse far too wide
+---------------------------
+
+The first glitch generator gave a TOSC of 187 ps at code 0 but 945 ps at code 1 (block run of glitch and core, typical). Its inverter two had a 0.3 um by 0.5 um NMOS, which discharged the 50 fF bank capacitor at about 2.4 ps per fF. Inverter two's NMOS is now 3.6 um wide, node B carries a fixed 150 fF capacitor for the code 0 width, and the bank capacitors are 65 fF and 130 fF. The steady widths in a 200 MHz train are then 148, 191, 234 and 271 ps (block run, typical).
+
+Runt enabling pulse
+-------------------
+
+With the stronger inverter two, TOSC no longer crossed VDD/2 at all. TRIG_B fell in about 100 ps because inverter one (1 um NMOS) drove the NOR's 12 um PMOS gate, so node B fell before TRIG_B did. Inverter one is now 4 um by 8 um, the NOR has 24 um PMOS in its stack, and inverter three is 2 um by 4 um.
+
+Buffer output did not swing
+---------------------------
+
+With stage one at 4 um by 8 um and stage two at 24 um by 72 um, DRV rose to only 0.05 V to 0.36 V, because stage one could not move stage two's gate (about 100 fF) within a ring period, and the ring's OSC node was loaded by stage one and a 3.2 kohm Rf. The buffer is now tapered from the ring, with stage one at 12 um by 24 um, stage two at 40 um by 120 um and Rf near 10 kohm. DRV reaches 0.74 V and OUT 238 mV at typical (block run, TOSC 300 ps, VCTRL 0 V).
+
+Filter inductor taken for a kit device
+---------------------------------------
+
+The lumped inductor subcircuit is named inductor, which the sign-off tool takes for the kit's inductor device, so the filter's schematic came without it and ngspice stopped on an unknown subcircuit. The model is now given to every simulation through the [spice] include of the configuration.
+
+Bank lost its order in a 200 MHz train
+--------------------------------------
+
+At slow_1p08V_85C the enabling pulse at code 3 was shorter than at code 2 inside a 200 MHz train (341 ps against 366 ps) while it was 487 ps after 2 us of idle (bank bench, slow_1p08V_85C). Inverter two's 2 um PMOS could not return node B and the 345 fF on it to VDD within the 2.5 ns low phase of TRIG, so each train pulse started from a lower B. The PMOS is now 8 um wide, and the steps at that corner are 70 ps or more in the train and after idle alike (bank bench, slow_1p08V_85C).
+
+Bursts too small at the slow corners
+------------------------------------
+
+With the ring at 6 um by 12 um and the buffer at 12 um by 24 um and 40 um by 120 um, OUT reached 64 mV at slow_1p08V_85C and 68 mV at slow_1p08V_m40C with VCTRL at 0 V (pulse bench). Every edge from TOSC to DRV was about twice as slow as at typical, while the filter, which sets the spectral peak, stays fixed. Power at typical was 0.28 mW against the 1.2 mW limit (power bench), so the ring, the buffer and the glitch generator's NOR were doubled in width. OUT then reached 143 mV and 154 mV at the two slow corners with the first-guess trim (pulse bench).
+
+Stability bench found no loop gain
+----------------------------------
+
+With OSC driven by a replica of ring stage three whose Rosc ran from its own output to its own input, the loop gain of stage one stayed at -6.1 dB at every frequency at typical (stability bench), so the measure found no unity-gain crossing and voided the run. That replica is a diode-connected stage of about 330 ohm, against the 10 kohm Rf. In the ring, stage three's input n2 is driven by stage two, not shorted to OSC. The replica now has stage two self-biased through Rosc2 driving stage three, which gives OSC the ring's own source impedance. The loop then has 8.9 dB of gain at low frequency and a phase margin of 118 degrees at typical (stability bench, first-cut sizes).
+
+Trim picked a burst at the edge of the amplitude row
+-----------------------------------------------------
+
+The first trim search ranked points by the spectral peak alone once the rows were met, and chose a setting with 127 mV at typical (trim search, typical). The search now also holds the amplitude budget of 150 mV.
+
+Operating point failed with an unused bank capacitor
+----------------------------------------------------
+
+At slow_1p08V_m40C with code 0 and VCTRL at 0.27 V, ngspice found no operating point, and its transient fallback stopped on a step too small (trim search, slow_1p08V_m40C). With its transmission gate off, a bank capacitor's top plate had no DC path at all. A 0.5 um PMOS on each bank node, gated by its bank bit, now holds an unused capacitor at VDD, which also keeps it free of history.
