@@ -54,3 +54,8 @@ Operating point failed with an unused bank capacitor
 ----------------------------------------------------
 
 At slow_1p08V_m40C with code 0 and VCTRL at 0.27 V, ngspice found no operating point, and its transient fallback stopped on a step too small (trim search, slow_1p08V_m40C). With its transmission gate off, a bank capacitor's top plate had no DC path at all. A 0.5 um PMOS on each bank node, gated by its bank bit, now holds an unused capacitor at VDD, which also keeps it free of history.
+
+First burst after idle shifted by the NOR's inner node
+------------------------------------------------------
+
+The first burst after 2 us of idle had zero crossings 34.6 ps away from those of a steady 200 MHz burst (wakeup bench, typical). Its enabling pulse was 6 ps shorter and rose 3.6 ps later than in the train. In idle the PMOS gated by TRIG_D sat between the NOR's inner node and TOSC, so that node leaked down towards VSS over microseconds (0.38 V in the train, 0.20 V after idle), and the next TOSC edge had to charge it first. The PMOS gated by TRIG_D now sits at VDD, which holds the inner node at VDD in idle. The NOR's TRIG_D NMOS was doubled to 16 um, with inverter three at 6 um by 12 um, because the inner node's charge now flows into TOSC at its falling edge, and the fixed capacitor on B was cut to 80 fF to keep the widths near 150 to 300 ps. Widths in the train and after idle now agree within 0.3 ps at typical and slow_1p08V_85C, and the crossing error is 3.4 ps at typical (bank and wakeup benches).

@@ -7,8 +7,8 @@ xi1p trig_b trig vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 * delay, inverters two and three with the bank on b
 xi2n b trig vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2     ; discharges b and the bank, sets the step per code
 xi2p b trig vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; returns b and the bank to vdd within a 200 mhz low phase
-xi3n trig_d b vss vss sg13_lv_nmos w=4u l=0.13u ng=2     ; drives the nor input
-xi3p trig_d b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xi3n trig_d b vss vss sg13_lv_nmos w=6u l=0.13u ng=3     ; drives the nor input
+xi3p trig_d b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * bank, binary behind transmission gates
 xt1n b d1 b1 vss sg13_lv_nmos w=2u l=0.13u               ; on resistance well under the cap's delay
@@ -23,13 +23,13 @@ xd2n d2_b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd2p d2_b d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xk2 b2 d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcb2 b2 vss cap_cmim w=9.3u l=9.3u                       ; twice bit one
-xcb0 b vss cap_cmim w=10u l=10u                          ; fixed 150 fF sets the code 0 width
+xcb0 b vss cap_cmim w=7.3u l=7.3u                        ; fixed 80 fF sets the code 0 width
 
 * nor, tosc drives the ring and buffer enables
 xn1 tosc trig_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xn2 tosc trig_d vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xp1 nmid trig_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; stacked pull-up into some 200 fF of enables
-xp2 tosc trig_d nmid vdd sg13_lv_pmos w=48u l=0.13u ng=24
+xn2 tosc trig_d vss vss sg13_lv_nmos w=16u l=0.13u ng=8  ; ends tosc against the charge left on nmid
+xp1 nmid trig_d vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; trig_d on top holds nmid at vdd in idle, so no history
+xp2 tosc trig_b nmid vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; stacked pull-up into some 200 fF of enables
 
 * wire loads
 xcwtb trig_b vss cparasitic c=2f
