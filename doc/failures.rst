@@ -59,3 +59,8 @@ First burst after idle shifted by the NOR's inner node
 ------------------------------------------------------
 
 The first burst after 2 us of idle had zero crossings 34.6 ps away from those of a steady 200 MHz burst (wakeup bench, typical). Its enabling pulse was 6 ps shorter and rose 3.6 ps later than in the train. In idle the PMOS gated by TRIG_D sat between the NOR's inner node and TOSC, so that node leaked down towards VSS over microseconds (0.38 V in the train, 0.20 V after idle), and the next TOSC edge had to charge it first. The PMOS gated by TRIG_D now sits at VDD, which holds the inner node at VDD in idle. The NOR's TRIG_D NMOS was doubled to 16 um, with inverter three at 6 um by 12 um, because the inner node's charge now flows into TOSC at its falling edge, and the fixed capacitor on B was cut to 80 fF to keep the widths near 150 to 300 ps. Widths in the train and after idle now agree within 0.3 ps at typical and slow_1p08V_85C, and the crossing error is 3.4 ps at typical (bank and wakeup benches).
+
+Footer nodes carried the last burst
+-----------------------------------
+
+With the NOR mended, the first burst after idle still had crossings 9.5 ps away from a steady one (wakeup bench, typical). The footer nodes of the ring and of buffer stage one are pulled up only through NMOS whose gates sit at VDD, so they crept upwards for microseconds after each burst (0.86 V and 0.83 V at the next trigger of a 200 MHz train, 1.02 V and 1.00 V after 2 us of idle). A 2 um PMOS gated by TOSC now precharges each footer node to VDD between bursts, which holds both at one level at every trigger. The crossing error at typical fell to 0.8 ps (wakeup bench, typical, trim row of the earlier search), and the trim table was searched again at every corner, since the ring now starts from a higher footer node.

@@ -4,6 +4,7 @@
 xs1n s1 osc vb vss sg13_lv_nmos w=24u l=0.13u ng=12      ; fanout near two from the ring, drives stage two
 xs1p s1 osc vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24     ; twice the nmos for a mid-rail self-bias
 xs1f vb tosc vss vss sg13_lv_nmos w=72u l=0.13u ng=36    ; footer, little drop at stage one current
+xs1k vb tosc vdd vdd sg13_lv_pmos w=2u l=0.13u           ; precharges the footer node like the ring's
 xs1u s1 tosc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4      ; holds s1 at vdd in idle, so rf carries no current
 xrf s1 fb vss rppd w=0.5u l=20u b=0                      ; about 10 kohm, light load on the ring
 

@@ -12,6 +12,7 @@ xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 
 * enable
 xm4 vg tosc vss vss sg13_lv_nmos w=48u l=0.13u ng=24     ; footer, small drop at the ring current
+xm7 vg tosc vdd vdd sg13_lv_pmos w=2u l=0.13u            ; precharges the footer node, so no burst inherits the last one
 xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; holds n1 high against stage one until released
 
 * m5 releases n1 only once n2 has fallen, so the ring starts from one defined edge
