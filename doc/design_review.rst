@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A 50 % waveform at 3.2 GHz has no line at twice the ring frequency. After the high-pass filter the peak lands near 4 GHz or 9.6 GHz.
      - high
      - Stage two's trip point is raised (PMOS three times the NMOS) so that DRV is low for less than half of each ring period.
-     - pulse bench, h2_db and h3_db as design figures; spectral_peak
+     - pulse bench, h2_db and h3_db as design figures, which are printed only where DRV shows a full period in the burst (listed as open); spectral_peak
    * - 3
      - At slow_1p08V_m40C a switch in series with Rf sits at mid-rail and cannot conduct, so stage one runs open loop.
      - high
@@ -58,7 +58,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Crossings are counted only inside each pulse's own 10 % window, timed from its own TRIG edge and paired by nearest time. The measure fails when counts differ or a pulse is missing or under 120 mV.
      - unit tests of the crossing measure (extra tail lobe in both orders, missing burst, truncated file)
    * - 10
-     - In idle n1, n2 and n3 all sit at VDD. When TOSC rises with M5 released at once, the three stages fall together to mid-rail, where at the slow, cold corner neither device conducts, so the ring may never start while the filter still rings.
+     - In idle n1, n2 and n3 all sit at VDD. When TOSC rises with M5 released at once, the three stages fall together to mid-rail, where at the slow, cold corner neither device conducts, so the ring may never start while the filter still rings and the pulse rows pass.
      - high
-     - M5 is released through two inverters after TOSC, so n2 falls and OSC recovers while n1 is held, and the ring starts from one edge. The pulse bench prints the swing of OSC. With M5 released at once the ring stalled at slow_1p08V_m40C (OUT 6.2 mV), and with the delayed release it swung rail to rail (block runs recorded under Design failures).
-     - pulse bench, osc_swing_v at every corner
+     - M5 is released through two inverters after TOSC, so n2 falls and OSC recovers while n1 is held, and the ring starts from one edge. With M5 released at once the ring stalled at slow_1p08V_m40C (OUT 6.2 mV), and with the delayed release it swung rail to rail. The pulse bench counts OSC's full edges while TOSC is high, and the trim search records how far VCTRL moves OSC's first fall. At the typical trim row the count is 0, because the enabling pulse ends before the ring's first edge reaches OSC, so this case is still open (see Design failures).
+     - pulse bench, ring_edges at every corner; trim search records (ring_edges, tuning_ps)

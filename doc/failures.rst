@@ -64,3 +64,10 @@ Footer nodes carried the last burst
 -----------------------------------
 
 With the NOR mended, the first burst after idle still had crossings 9.5 ps away from a steady one (wakeup bench, typical). The footer nodes of the ring and of buffer stage one are pulled up only through NMOS whose gates sit at VDD, so they crept upwards for microseconds after each burst (0.86 V and 0.83 V at the next trigger of a 200 MHz train, 1.02 V and 1.00 V after 2 us of idle). A 2 um PMOS gated by TOSC now precharges each footer node to VDD between bursts, which holds both at one level at every trigger. The crossing error at typical fell to 0.8 ps (wakeup bench, typical, trim row of the earlier search), and the trim table was searched again at every corner, since the ring now starts from a higher footer node.
+
+Ring gives no full edge inside the enabling pulse
+-------------------------------------------------
+
+The pulse bench counts the full-swing edges of OSC while TOSC is high (ring_edges, a fall under 15 % of VDD or a rise over 85 %). At the typical trim row (VCTRL 0.6 V, code 0) it reads 0. The ring starts from its defined edge, but TOSC ends before that edge has travelled round to OSC, so the burst is shaped by the enabling of the buffer and by the ring's first transitions on n1 and n2 rather than by a ring cycle. This is still open.
+
+What was tried, each as a trim search at typical: requiring at least one full edge at OSC (every point that has one peaks between 8.0 and 10.2 GHz, because DRV then runs from the buffer's enable to OSC's first fall, some 150 ps); a fixed capacitor of 150 fF and of 200 fF on node B for longer enabling pulses (peaks of 7.6 GHz and above); and a 2 um M6f for a slower ring at high VCTRL (peaks of 8.1 GHz and above, and no full edge above 0.6 V). The ring's first fall at OSC comes 300 to 360 ps after the trigger over the whole VCTRL range, which the M5 release, three stage delays and the loading of OSC by buffer stage one set. A ring fast enough to place one or more cycles inside a 150 to 300 ps enabling pulse, or a burst built on the ring's fundamental, is a change of the architecture and is left for the work that closes the corners.

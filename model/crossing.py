@@ -72,6 +72,17 @@ def crossing_shifts(steady, first):
     return first.crossings - steady.crossings[nearest]
 
 
+def ring_edges(time, osc, enable, supply, low=0.15, high=0.85):
+    """Full-swing edges of the ring output while enabled, the first being a fall from its idle level at VDD."""
+    edges, level = 0, "high"
+    for value in osc[enable > supply / 2]:
+        if level == "high" and value < low * supply:
+            edges, level = edges + 1, "low"
+        elif level == "low" and value > high * supply:
+            edges, level = edges + 1, "high"
+    return edges
+
+
 def wake_edges(edges):
     if edges.size < 2:
         raise MeasureError("a single trig rising edge in the record, with no idle gap to measure")

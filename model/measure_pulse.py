@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.crossing import excursion_span, minimum_vpp, rising_crossings, trigger_edges
+from model.crossing import excursion_span, minimum_vpp, ring_edges, rising_crossings, trigger_edges
 from model.spectrum import (band_edges, band_maximum, fourier_coefficients, fourier_transform,
                             line_psd_dbm, peak_frequency)
 from model.waveform import MeasureError, command
@@ -67,11 +67,18 @@ def ring_figures(waveform, start, supply):
     ]
 
 
+def start_figures(waveform, supply):
+    # a ring that never leaves its balanced state still lets the filter ring, so count its full edges
+    return [("ring_edges", ring_edges(waveform.time, waveform["osc"], waveform["tosc"], supply))]
+
+
 def measure(waveform):
     supply = np.median(waveform["vddi"])
     start = burst_start(waveform.time, waveform["trig"], supply)
-    return pulse_figures(waveform, start) + ring_figures(waveform, start, supply)
+    return pulse_figures(waveform, start) + start_figures(waveform, supply) + ring_figures(waveform, start, supply)
 
+
+columns = ["out", "trig", "drv", "vddi", "tosc", "osc"]
 
 if __name__ == "__main__":
-    sys.exit(command(measure, ["out", "trig", "drv", "vddi"], "pulse.txt"))
+    sys.exit(command(measure, columns, "pulse.txt"))

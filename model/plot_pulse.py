@@ -18,7 +18,7 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_pulse.py PULSE_TXT PNG")
     try:
-        waveform = read(sys.argv[1], ["out", "trig", "drv", "vddi"])
+        waveform = read(sys.argv[1], measure_pulse.columns)
         supply = np.median(waveform["vddi"])
         start = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
     except MeasureError as error:

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure_pulse
+from model.crossing import level_crossings
 from model.waveform import MeasureError, read
 
 root = Path(__file__).resolve().parent.parent
@@ -56,10 +57,22 @@ def simulate(point):
     if done.returncode or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small", done.stdout + done.stderr):
         raise MeasureError(f"ngspice failed at vctrl {vctrl:.3f} code {code}, see {folder / 'run.log'}")
     try:
-        figures = dict(measure_pulse.measure(read(folder / "pulse.txt", ["out", "trig", "drv", "vddi"])))
+        waveform = read(folder / "pulse.txt", measure_pulse.columns)
+        figures = dict(measure_pulse.measure(waveform))
+        figures["osc_fall_ps"] = osc_fall(waveform)
     except MeasureError as error:
         figures = {"failure": str(error)}
     return {"vctrl": vctrl, "code": code, **figures}
+
+
+def osc_fall(waveform):
+    """Time of the ring output's first fall through mid-supply after the trig edge."""
+    supply = np.median(waveform["vddi"])
+    edge = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
+    after = waveform.time > edge
+    instants, rising = level_crossings(waveform.time[after], waveform["osc"][after], supply / 2)
+    falling = ~rising
+    return (instants[falling][0] - edge) * 1e12 if falling.any() else np.nan
 
 
 def shortfall(point):
@@ -93,7 +106,8 @@ def main():
     except MeasureError as error:
         sys.exit(f"trim_search.py: {error}")
 
-    fields = ["vctrl", "code", "peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "failure"]
+    fields = ["vctrl", "code", "peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "ring_edges",
+              "osc_fall_ps", "failure"]
     with open(Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv", "w", newline="") as table:
         writer = csv.DictWriter(table, fields, extrasaction="ignore")
         writer.writeheader()
@@ -105,8 +119,14 @@ def main():
     print(f"trim_vctrl = {best['vctrl']:.4f}")
     print(f"trim_code = {best['code']}")
     print(f"trim_shortfall = {shortfall(best):.4f}")
-    for name in ("peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz"):
+    for name in ("peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "ring_edges"):
         print(f"{name} = {best[name]:.4f}")
+
+    # vctrl must move the ring's crossings at the chosen point
+    neighbours = [point for point in points if point["code"] == best["code"] and "failure" not in point
+                  and 0 < abs(point["vctrl"] - best["vctrl"]) < 1.5 * vdd / (vctrl_steps - 1)]
+    shifts = [abs(point["osc_fall_ps"] - best["osc_fall_ps"]) for point in neighbours]
+    print(f"tuning_ps = {max(shifts, default=np.nan):.4f}")
 
 
 if __name__ == "__main__":

@@ -74,6 +74,8 @@ def pulse_record(amplitude=0.2, duty=0.3):
         "trig": trig_wave(time, [edge], 2e-9),
         "drv": square_wave(time, drv_start, drv_periods, ring, duty, 20e-12),
         "vddi": supply - 0.002 * np.exp(-((time - center) / 0.3e-9) ** 2),
+        "tosc": trig_wave(time, [1.15e-9], 0.4e-9),
+        "osc": supply - square_wave(time, 1.2e-9, 2, 5e9, 0.5, 20e-12),
     }
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from conftest import supply, time_grid, trig_corners, trig_wave, write
+from conftest import square_wave, supply, time_grid, trig_corners, trig_wave, write
 from model import measure_wakeup
+from model.crossing import ring_edges
 from model.waveform import MeasureError, read
 
 ring = 6.4e9
@@ -124,3 +125,41 @@ def test_small_pulse_fails(tmp_path):
 def test_record_cut_after_wake_fails(tmp_path):
     with pytest.raises(MeasureError, match="is short"):
         figures_of(wakeup_file(tmp_path / "wakeup.txt", stop=wake + 1e-9))
+
+
+def ring_record(osc_of_time, enable_start=1.0e-9, enable_width=0.4e-9):
+    time = time_grid(0, 2e-9, 1e-12)
+    return time, osc_of_time(time), trig_wave(time, [enable_start], enable_width)
+
+
+def square_ring(time, start=1.05e-9, periods=2, frequency=5e9):
+    return supply - square_wave(time, start, periods, frequency, 0.5, 20e-12)
+
+
+def test_ring_edges_counts_full_swings_inside_the_enable():
+    time, osc, enable = ring_record(square_ring)
+    assert ring_edges(time, osc, enable, supply) == 4
+    time, osc, enable = ring_record(lambda time: square_ring(time, periods=1))
+    assert ring_edges(time, osc, enable, supply) == 2
+
+
+def test_ring_edges_ignores_swings_outside_the_enable():
+    time, osc, enable = ring_record(lambda time: square_ring(time, start=1.5e-9))
+    assert ring_edges(time, osc, enable, supply) == 0
+
+
+def test_stalled_ring_has_no_edges():
+    # all stages fall together to mid-rail and stay there until the enable ends
+    def stalled(time):
+        return supply - 0.7 * supply * np.clip((time - 1.02e-9) / 50e-12, 0, 1) * (time < 1.4e-9)
+
+    time, osc, enable = ring_record(stalled)
+    assert ring_edges(time, osc, enable, supply) == 0
+
+
+def test_a_single_fall_is_one_edge():
+    def fall(time):
+        return supply * (1 - np.clip((time - 1.1e-9) / 30e-12, 0, 1))
+
+    time, osc, enable = ring_record(fall)
+    assert ring_edges(time, osc, enable, supply) == 1
