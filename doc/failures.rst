@@ -71,3 +71,8 @@ Ring gives no full edge inside the enabling pulse
 The pulse bench counts the full-swing edges of OSC while TOSC is high (ring_edges, a fall under 15 % of VDD or a rise over 85 %). At the typical trim row (VCTRL 0.6 V, code 0) it reads 0. The ring starts from its defined edge, but TOSC ends before that edge has travelled round to OSC, so the burst is shaped by the enabling of the buffer and by the ring's first transitions on n1 and n2 rather than by a ring cycle. This is still open.
 
 What was tried, each as a trim search at typical: requiring at least one full edge at OSC (every point that has one peaks between 8.0 and 10.2 GHz, because DRV then runs from the buffer's enable to OSC's first fall, some 150 ps); a fixed capacitor of 150 fF and of 200 fF on node B for longer enabling pulses (peaks of 7.6 GHz and above); and a 2 um M6f for a slower ring at high VCTRL (peaks of 8.1 GHz and above, and no full edge above 0.6 V). The ring's first fall at OSC comes 300 to 360 ps after the trigger over the whole VCTRL range, which the M5 release, three stage delays and the loading of OSC by buffer stage one set. A ring fast enough to place one or more cycles inside a 150 to 300 ps enabling pulse, or a burst built on the ring's fundamental, is a change of the architecture and is left for the work that closes the corners.
+
+Trim searched at the wrong supply
+---------------------------------
+
+The first trim rows for the slow and fast corners came from runs at 1.2 V. The search reused the pulse bench, whose own default of vdd came after the corner's value and so replaced it. At slow_1p08V_85C the chosen row gave 150.6 mV in the search but 56.0 mV in the pulse bench at 1.08 V (CI run). The search now drops the deck's own vdd, and every row was searched again. The search also holds a margin of 1 dB between the spectrum's highest point inside 5.5 to 7.0 GHz and its highest point outside, because at a flat-topped setting one mismatch sample at typical moved the peak to 8.19 GHz (CI run, spectral_peak_mismatch).

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure_pulse
 from model.crossing import level_crossings
+from model.spectrum import fourier_transform
 from model.waveform import MeasureError, read
 
 root = Path(__file__).resolve().parent.parent
@@ -20,14 +21,18 @@ peak_target_ghz = 6.25
 bandwidth_min_ghz = 3.0
 amplitude_target_mv = 150
 psd_target_dbm = -43.3
+peak_window_ghz = (5.5, 7.0)
+peak_margin_target_db = 1.0
 codes = (0, 1, 2, 3)
 vctrl_steps = 9
 
 
 def pulse_body():
-    """The pulse bench without its title and includes, so the search runs exactly that deck."""
+    """The pulse bench without its title, includes and supply default, so the search runs exactly that deck."""
     lines = (root / "benches" / "pulse.sp").read_text().split("\n")[1:]
-    return "\n".join(line for line in lines if not re.match(r"(?i)\s*\.(include|end)\b", line))
+    # the deck's own vdd would override the corner's, which the header sets before it
+    dropped = r"(?i)\s*(\.(include|end)\b|\.param\s+vdd\s*=)"
+    return "\n".join(line for line in lines if not re.match(dropped, line))
 
 
 def deck(vctrl, code):
@@ -60,9 +65,22 @@ def simulate(point):
         waveform = read(folder / "pulse.txt", measure_pulse.columns)
         figures = dict(measure_pulse.measure(waveform))
         figures["osc_fall_ps"] = osc_fall(waveform)
+        figures["peak_margin_db"] = peak_margin(waveform)
     except MeasureError as error:
         figures = {"failure": str(error)}
     return {"vctrl": vctrl, "code": code, **figures}
+
+
+def peak_margin(waveform):
+    """How far the spectrum inside the peak window stands above its highest point outside it, from 1 to 12 GHz."""
+    supply = np.median(waveform["vddi"])
+    start = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
+    frequency, transform = fourier_transform(waveform.time, waveform["out"], start, waveform.time[-1],
+                                             measure_pulse.sample_step, measure_pulse.resolution)
+    level = 20 * np.log10(np.abs(transform) + 1e-30)
+    inside = (frequency >= peak_window_ghz[0] * 1e9) & (frequency <= peak_window_ghz[1] * 1e9)
+    outside = ~inside & (frequency >= 1e9) & (frequency <= 12e9)
+    return level[inside].max() - level[outside].max()
 
 
 def osc_fall(waveform):
@@ -82,7 +100,8 @@ def shortfall(point):
     return (max(0.0, bandwidth_min_ghz - point["bw10_ghz"]) / bandwidth_min_ghz
             + max(0.0, amplitude_target_mv - point["vpp_mv"]) / amplitude_target_mv
             + max(0.0, point["psd_line_dbm_mhz"] - psd_target_dbm) / 10
-            + max(0.0, 5.5 - point["peak_ghz"], point["peak_ghz"] - 7.0) / 1.5)
+            + max(0.0, 5.5 - point["peak_ghz"], point["peak_ghz"] - 7.0) / 1.5
+            + max(0.0, peak_margin_target_db - point["peak_margin_db"]) / 10)
 
 
 def choose(points):
@@ -106,8 +125,8 @@ def main():
     except MeasureError as error:
         sys.exit(f"trim_search.py: {error}")
 
-    fields = ["vctrl", "code", "peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "ring_edges",
-              "osc_fall_ps", "failure"]
+    fields = ["vctrl", "code", "peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "peak_margin_db",
+              "ring_edges", "osc_fall_ps", "failure"]
     with open(Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv", "w", newline="") as table:
         writer = csv.DictWriter(table, fields, extrasaction="ignore")
         writer.writeheader()
@@ -119,7 +138,7 @@ def main():
     print(f"trim_vctrl = {best['vctrl']:.4f}")
     print(f"trim_code = {best['code']}")
     print(f"trim_shortfall = {shortfall(best):.4f}")
-    for name in ("peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "ring_edges"):
+    for name in ("peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "peak_margin_db", "ring_edges"):
         print(f"{name} = {best[name]:.4f}")
 
     # vctrl must move the ring's crossings at the chosen point
