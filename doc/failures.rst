@@ -76,3 +76,13 @@ Trim searched at the wrong supply
 ---------------------------------
 
 The first trim rows for the slow and fast corners came from runs at 1.2 V. The search reused the pulse bench, whose own default of vdd came after the corner's value and so replaced it. At slow_1p08V_85C the chosen row gave 150.6 mV in the search but 56.0 mV in the pulse bench at 1.08 V (CI run). The search now drops the deck's own vdd, and every row was searched again. The search also holds a margin of 1 dB between the spectrum's highest point inside 5.5 to 7.0 GHz and its highest point outside, because at a flat-topped setting one mismatch sample at typical moved the peak to 8.19 GHz (CI run, spectral_peak_mismatch).
+
+Crossing counts differed on a lobe grazing zero
+-----------------------------------------------
+
+At fast_1p32V_m40C the first pulse after idle and the steady pulse were alike to the eye, but the measure counted 7 zero crossings in one and 5 in the other and refused to pair them (CI run, wakeup bench). A lobe in the middle of the burst came down to within a few mV of zero, crossing it in one pulse and stopping short in the other. A zero crossing now counts only when the output swings beyond 5 % of the pulse's own peak on both sides, and it is timed at the last zero before the output leaves that band. A unit test holds a lobe that grazes zero in either pulse. The fast corner then reads 0.02 % and 0.11 ps (wakeup bench, fast_1p32V_m40C).
+
+Spectral peak moves with mismatch at typical
+--------------------------------------------
+
+At the typical trim row the burst's spectrum is flat within 0.92 dB from about 5.5 to 8.5 GHz (trim search, typical), so one of eight mismatch samples put the peak at 8.19 GHz, outside the row (CI run, spectral_peak_mismatch, sample 8). No setting of VCTRL and code at typical holds its highest point inside 5.5 to 7.0 GHz by 1 dB or more over the rest of the band (trim search, typical), and lowering the filter corner to 5.5 or 5.0 GHz gave no more than 0.82 dB (trim searches on a copy of the circuit). The flat top comes from a burst that is shaped by edges rather than by ring cycles, as in the open case above, and is left for the work that closes the corners and mismatch.

@@ -7,6 +7,9 @@ from model.waveform import MeasureError
 minimum_vpp = 0.120
 excursion_fraction = 0.1
 
+# a lobe that only grazes zero, inside this share of the pulse's peak, is no crossing
+hysteresis_fraction = 0.05
+
 
 def level_crossings(time, values, level):
     above = values >= level
@@ -15,6 +18,19 @@ def level_crossings(time, values, level):
     instants = time[index] + (level - start) * (time[index + 1] - time[index]) / (stop - start)
     rising = above[index + 1]
     return instants, rising
+
+
+def zero_crossings(time, values, band):
+    """Zero crossings that swing beyond +-band on both sides, each timed at the last zero before it leaves the band."""
+    beyond = np.nonzero(np.abs(values) > band)[0]
+    signs = np.sign(values[beyond])
+    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    every, _ = level_crossings(time, values, 0.0)
+    instants = []
+    for change in changes:
+        between = (every > time[beyond[change]]) & (every < time[beyond[change + 1]])
+        instants.append(every[between][-1])
+    return np.array(instants), signs[changes + 1] > 0
 
 
 def rising_crossings(time, values, level):
@@ -53,7 +69,8 @@ def pulse(time, out, edge, stop, label):
 
     first, last = excursion_span(window_time, window_out)
     span = (window_time >= first) & (window_time <= last)
-    instants, rising = level_crossings(window_time[span], window_out[span], 0.0)
+    band = hysteresis_fraction * np.abs(window_out).max()
+    instants, rising = zero_crossings(window_time[span], window_out[span], band)
     return Pulse(vpp, instants - edge, rising)
 
 

@@ -163,3 +163,13 @@ def test_a_single_fall_is_one_edge():
 
     time, osc, enable = ring_record(fall)
     assert ring_edges(time, osc, enable, supply) == 1
+
+
+@pytest.mark.parametrize("graze_in_steady", [True, False])
+def test_a_lobe_grazing_zero_is_no_crossing(tmp_path, graze_in_steady):
+    # one pulse dips 1 % across zero between two lobes, the other stops 1 % short of it
+    across = lobes[:3] + [0.01] + lobes[4:]
+    short = lobes[:3] + [-0.01] + lobes[4:]
+    steady, first = (across, short) if graze_in_steady else (short, across)
+    figures, _ = figures_of(wakeup_file(tmp_path / "wakeup.txt", shift=3e-12, steady_shape=steady, first_shape=first))
+    assert figures["crossing_error_ps"] == pytest.approx(3.0, abs=0.05)
