@@ -13,9 +13,23 @@ pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv d
 
 ## Results
 
-All figures are from transistor-level simulation of the schematic with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Each figure names the run that made it: `signoff run` is `signoff run signoff/pigeon_chirp.toml` as CI runs it, at the corner named, with the trim row of that corner.
+The figures below come from one run of `signoff run signoff/pigeon_chirp.toml` as CI runs it, at the corner named in each column with that corner's trim row. They are transistor-level simulations of the schematic with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
+|---|---|---|---|---|---|
+| Spectral peak (GHz) | 5.5 to 7.0 | 6.25 | 6.29 | 6.44 | 6.40 |
+| -10 dB bandwidth (GHz) | 3.0 or more | 8.68 | 3.93 | 6.17 | 4.68 |
+| Peak-to-peak into 50 ohm (mV) | 120 or more | 231 | 126 | 146 | 445 |
+| Burst duration (ns) | 1.0 or less | 0.440 | 0.518 | 0.744 | 0.381 |
+| Average power at 100 MHz (mW) | 1.2 or less | 0.336 | | | |
+| Idle current (uA) | 30 or less | | | | 1.51 at 85 C |
+| First pulse after 2 us idle, amplitude error (%) | 10 or less | 0.09 | 0.03 | 0.02 | 0.02 |
+| First pulse after 2 us idle, crossing error (ps) | 15 or less | 0.10 | 0.15 | 0.17 | 0.11 |
+| Smallest rise of TOSC width over the codes (ps) | 1 or more | 37.0 | 58.5 | 55.3 | 24.7 |
+| Buffer stage-one phase margin (deg) | 45 or more | 105 | 115 | 117 | 112 |
+| Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 | 0 |
+
+Over eight mismatch samples at typical (same run), the peak-to-peak output lies between 218 and 238 mV and the -10 dB bandwidth between 6.78 and 9.42 GHz, both met. The spectral peak lies between 6.10 and 8.19 GHz, so one sample misses its row. The burst's spectrum is flat within about 1 dB from 5.5 to 8.5 GHz, and the ring's first full edge comes after the enabling pulse ends, so the burst is shaped by edges rather than by ring cycles. Both are open, and the design failures document describes them. The line-formula PSD of a single pulse at 100 MHz reads -43.1 dBm/MHz at worst (fast_1p32V_m40C), a design figure. The PSD row itself needs the pulse model, which is not built yet.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their best figure and cause.
 
