@@ -35,7 +35,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 5
      - With 1 nH and 0.5 ohm of bond wire a 100 pF decap leaves 16 to 22 mV of ringing at the next 200 MHz trigger, which moves late crossings by about 19 ps.
      - high
-     - The decap holds 40 pF direct and 160 pF behind an rppd of about 3 ohm, so the supply resonance sits near 500 MHz with a Q near 1 at both cap corners (peak impedance 3.4 to 3.7 ohm in a hand calculation of the lumped network). VCTRL is filtered to VDD at the gate of M6.
+     - The decap holds 40 pF direct and 160 pF behind an rppd of about 3 ohm, so the supply resonance sits near 500 MHz with a Q near 1 at both cap corners (peak impedance 3.4 to 3.7 ohm, computed for the lumped network of bond wire and ideal capacitors, not simulated with the kit devices). VCTRL is filtered to VDD at the gate of M6.
      - wakeup bench with vdd_residue_mv at each trigger; idle_current
    * - 6
      - A burst of 0.4 to 0.7 ns has a -10 dB bandwidth of only 2.1 to 3.7 GHz, so with TOSC of 300 to 600 ps no trim meets the bandwidth row.
