@@ -33,7 +33,7 @@ The lumped inductor subcircuit is named inductor, which the sign-off tool takes 
 Bank lost its order in a 200 MHz train
 --------------------------------------
 
-At slow_1p08V_85C the enabling pulse at code 3 was shorter than at code 2 inside a 200 MHz train (341 ps against 366 ps) while it was 487 ps after 2 us of idle (bank bench, slow_1p08V_85C). Inverter two's 2 um PMOS could not return node B and the 345 fF on it to VDD within the 2.5 ns low phase of TRIG, so each train pulse started from a lower B. The PMOS is now 8 um wide, and the steps at that corner are 70 ps or more in the train and after idle alike (bank bench, slow_1p08V_85C).
+At slow_1p08V_85C the enabling pulse at code 3 was shorter than at code 2 inside a 200 MHz train (341 ps against 366 ps) while it was 487 ps after 2 us of idle (bank bench, slow_1p08V_85C). Inverter two's 2 um PMOS could not return node B and the 345 fF on it to VDD within the 2.5 ns low phase of TRIG, so each train pulse started from a lower B. The PMOS is now 8 um wide. The steps at that corner were then 70 ps or more in the train and after idle alike (bank bench, slow_1p08V_85C, before the NOR and code 0 width changes below), and the smallest is 58.5 ps in the CI run.
 
 Bursts too small at the slow corners
 ------------------------------------
@@ -43,7 +43,7 @@ With the ring at 6 um by 12 um and the buffer at 12 um by 24 um and 40 um by 120
 Stability bench found no loop gain
 ----------------------------------
 
-With OSC driven by a replica of ring stage three whose Rosc ran from its own output to its own input, the loop gain of stage one stayed at -6.1 dB at every frequency at typical (stability bench), so the measure found no unity-gain crossing and voided the run. That replica is a diode-connected stage of about 330 ohm, against the 10 kohm Rf. In the ring, stage three's input n2 is driven by stage two, not shorted to OSC. The replica now has stage two self-biased through Rosc2 driving stage three, which gives OSC the ring's own source impedance. The loop then has 8.9 dB of gain at low frequency and a phase margin of 118 degrees at typical (stability bench, first-cut sizes).
+With OSC driven by a replica of ring stage three whose Rosc ran from its own output to its own input, the loop gain of stage one stayed at -6.1 dB at every frequency at typical (stability bench), so the measure found no unity-gain crossing and voided the run. That replica is a diode-connected stage of about 330 ohm, against the 10 kohm Rf. In the ring, stage three's input n2 is driven by stage two, not shorted to OSC. The replica now has stage two self-biased through Rosc2 driving stage three, which gives OSC the ring's own source impedance. The loop then has 8.9 dB of gain at low frequency and a phase margin of 118 degrees at typical (stability bench, before the widths were doubled), and 105 degrees in the CI run.
 
 Trim picked a burst at the edge of the amplitude row
 -----------------------------------------------------
