@@ -1,12 +1,12 @@
-.subckt glitch trig d1 d2 tosc vdd vss
+.subckt glitch trig_sharp d1 d2 tosc vdd vss
 
 * inverter one, trig_b
-xi1n trig_b trig vss vss sg13_lv_nmos w=8u l=0.13u ng=4  ; fast, sets tosc's leading edge
-xi1p trig_b trig vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xi1n trig_b trig_sharp vss vss sg13_lv_nmos w=8u l=0.13u ng=4  ; fast, sets tosc's leading edge
+xi1p trig_b trig_sharp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * delay, inverters two and three with the bank on b
-xi2n b trig vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2     ; discharges b and the bank, sets the step per code
-xi2p b trig vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; returns b and the bank to vdd within a 200 mhz low phase
+xi2n b trig_sharp vss vss sg13_lv_nmos w=1.2u l=0.13u    ; slow discharge of b, near 100 ps a code at typical
+xi2p b trig_sharp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; returns b and the bank to vdd within a 200 mhz low phase
 xi3n trig_d b vss vss sg13_lv_nmos w=6u l=0.13u ng=3     ; drives the nor input
 xi3p trig_d b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
@@ -23,7 +23,7 @@ xd2n d2_b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd2p d2_b d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xk2 b2 d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcb2 b2 vss cap_cmim w=9.3u l=9.3u                       ; twice bit one
-xcb0 b vss cap_cmim w=7.3u l=7.3u                        ; fixed 80 fF sets the code 0 width
+xcb0 b vss cap_cmim w=13.7u l=13.7u                      ; fixed 280 fF sets the code 0 width
 
 * nor, tosc drives the ring and buffer enables
 xn1 tosc trig_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4

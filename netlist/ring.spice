@@ -1,19 +1,21 @@
-.subckt ring tosc vctrl osc vdd vss
+.subckt ring_stage in out vr vg vdd vss
+xn out in vg vss sg13_lv_nmos w=36u l=0.13u ng=18        ; fanout near two with the buffer on osc
+xp out in vr vdd sg13_lv_pmos w=72u l=0.13u ng=36        ; twice the nmos for a mid-rail trip
+.ends ring_stage
 
-* ring stages on vr and the footer node vg
-xm1n n1 osc vg vss sg13_lv_nmos w=12u l=0.13u ng=6       ; sized for drive, rosc sets the tuning
-xm1p n1 osc vr vdd sg13_lv_pmos w=24u l=0.13u ng=12      ; twice the nmos width for a mid-rail trip
-xm2n n2 n1 vg vss sg13_lv_nmos w=12u l=0.13u ng=6        ; equal stages keep the duty near half
-xm2p n2 n1 vr vdd sg13_lv_pmos w=24u l=0.13u ng=12
-xm3n osc n2 vg vss sg13_lv_nmos w=12u l=0.13u ng=6       ; also drives the buffer input and rf
-xm3p osc n2 vr vdd sg13_lv_pmos w=24u l=0.13u ng=12
+.subckt ring tosc vctrl osc n2 vdd vss
+
+* three equal stages on vr and the footer node vg
+xstage1 osc n1 vr vg vdd vss ring_stage
+xstage2 n1 n2 vr vg vdd vss ring_stage
+xstage3 n2 osc vr vg vdd vss ring_stage
 xrosc2 n1 n2 vss rppd w=0.5u l=15u b=0                   ; about 8 kohm, well above the stage output resistance
 xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 
 * enable
-xm4 vg tosc vss vss sg13_lv_nmos w=48u l=0.13u ng=24     ; footer, small drop at the ring current
+xm4 vg tosc vss vss sg13_lv_nmos w=144u l=0.13u ng=72    ; footer, twice a stage's nmos
 xm7 vg tosc vdd vdd sg13_lv_pmos w=2u l=0.13u            ; precharges the footer node, so no burst inherits the last one
-xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; holds n1 high against stage one until released
+xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; holds n1 high against stage one until released
 
 * m5 releases n1 only once n2 has fallen, so the ring starts from one defined edge
 xd1n tosc_b tosc vss vss sg13_lv_nmos w=1u l=0.13u       ; light load on tosc
@@ -22,15 +24,8 @@ xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; drives the gate o
 xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * tuned header
-xm6 vr vgate vdd vdd sg13_lv_pmos w=72u l=0.13u ng=36    ; sets ring current over vctrl
-xm6f vr vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; keeps vr defined at vctrl = vdd
+xm6 vr vgate vdd vdd sg13_lv_pmos w=216u l=0.13u ng=108  ; three stages' pmos, little drop at vctrl = 0
+xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
 xrg vctrl vgate vss rppd w=0.5u l=20u b=0                ; about 10 kohm with cg filters the gate
 xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
-
-* wire loads
-xcw1 n1 vss cparasitic c=4f
-xcw2 n2 vss cparasitic c=4f
-xcw3 osc vss cparasitic c=4f
-xcwr vr vss cparasitic c=6f
-xcwg vg vss cparasitic c=6f
 .ends ring
