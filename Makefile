@@ -42,7 +42,7 @@ trim:
 	$(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0
 	mkdir -p results/trim
 	cp build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv
-	grep -E '^(trim_|peak_ghz|bw10_ghz|vpp_mv|duration_ns|psd_line|peak_margin|ring_edges|tuning_ps)\w* = ' \
+	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|monotonic_span)\w* = ' \
 	  build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt
 	$(PYTHON) model/trim_table.py
 

@@ -89,15 +89,30 @@ def crossing_shifts(steady, first):
     return first.crossings - steady.crossings[nearest]
 
 
-def ring_edges(time, osc, enable, supply, low=0.15, high=0.85):
-    """Full-swing edges of the ring output while enabled, the first being a fall from its idle level at VDD."""
-    edges, level = 0, "high"
-    for value in osc[enable > supply / 2]:
-        if level == "high" and value < low * supply:
-            edges, level = edges + 1, "low"
-        elif level == "low" and value > high * supply:
-            edges, level = edges + 1, "high"
-    return edges
+def level_pulses(time, values, level, band):
+    """Excursions above level + band, each timed at its own crossings of level, as (rise, fall) pairs."""
+    instants, rising = level_crossings(time, values, level)
+    pulses, state, start = [], "low", None
+    for index, value in enumerate(values):
+        if state == "low" and value > level + band:
+            before = instants[rising & (instants <= time[index])]
+            start = before[-1] if before.size else time[0]
+            state = "high"
+        elif state == "high" and value < level - band:
+            before = instants[~rising & (instants <= time[index])]
+            pulses.append((start, before[-1]))
+            state = "low"
+    if state == "high":
+        raise MeasureError(f"a pulse that rises at {start * 1e9:.3f} ns does not fall before the record ends")
+    return pulses
+
+
+def enable_window(time, tosc, supply):
+    """TOSC's first rise through mid-supply and its next fall."""
+    windows = level_pulses(time, tosc, supply / 2, 0.05 * supply)
+    if not windows:
+        raise MeasureError("tosc never rises through mid-supply")
+    return windows[0]
 
 
 def wake_edges(edges):

@@ -5,9 +5,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.crossing import excursion_span, minimum_vpp, ring_edges, rising_crossings, trigger_edges
-from model.spectrum import (band_edges, band_maximum, fourier_coefficients, fourier_transform,
-                            line_psd_dbm, peak_frequency)
+from model.crossing import enable_window, excursion_span, level_pulses, minimum_vpp, trigger_edges
+from model.spectrum import band_edges, band_maximum, fourier_transform, line_psd_dbm, peak_frequency
 from model.waveform import MeasureError, command
 
 sample_step = 1e-12
@@ -15,6 +14,9 @@ resolution = 5e6
 bandwidth_drop_db = 10
 psd_band = (3.1e9, 10.6e9)
 train_rate = 100e6
+peak_limits = (5.5e9, 7.0e9)
+drv_window_after = 200e-12
+hysteresis = 0.05
 
 # a burst under the amplitude row is still measured and judged by that row
 presence_vpp = minimum_vpp / 10
@@ -49,36 +51,46 @@ def pulse_figures(waveform, start):
     ]
 
 
-def ring_figures(waveform, start, supply):
-    time, drv = waveform.time, waveform["drv"]
-    inside = time >= start
-    rising = rising_crossings(time[inside], drv[inside], supply / 2)
-    if rising.size < 2:
-        print(f"note: drv shows no full period in the burst, so ring_ghz, h2_db and h3_db are not given",
-              file=sys.stderr)
-        return []
+def drv_figures(waveform, supply):
+    """DRV pulses at mid-supply that start within TOSC or the 200 ps after it, and EN's fall against TOSC's."""
+    time = waveform.time
+    tosc_rise, tosc_fall = enable_window(time, waveform["tosc"], supply)
+    pulses = [pulse for pulse in level_pulses(time, waveform["drv"], supply / 2, hysteresis * supply)
+              if tosc_rise <= pulse[0] <= tosc_fall + drv_window_after]
+    enables = [pulse for pulse in level_pulses(time, waveform["en"], supply / 2, hysteresis * supply)
+               if tosc_rise <= pulse[0] <= tosc_fall]
+    if not enables:
+        raise MeasureError("en never rises while tosc is high")
 
-    fundamental = (rising.size - 1) / (rising[-1] - rising[0])
-    first, second, third = fourier_coefficients(time, drv, rising[0], rising[-1], fundamental, (1, 2, 3))
-    return [
-        ("ring_ghz", fundamental / 1e9),
-        ("h2_db", 20 * np.log10(abs(second) / abs(first))),
-        ("h3_db", 20 * np.log10(abs(third) / abs(second))),
-    ]
+    # ring period from osc's first two falls inside tosc
+    falls = [low[0] for low in level_pulses(time, supply - waveform["osc"], supply / 2, hysteresis * supply)
+             if tosc_rise <= low[0] <= tosc_fall]
+    if len(falls) < 2:
+        raise MeasureError(f"osc falls {len(falls)} times while tosc is high, so the ring has no period")
+
+    figures = [("drv_pulses", len(pulses)), ("tosc_margin_ps", (tosc_fall - enables[0][1]) * 1e12),
+               ("stage_delay_ps", (falls[1] - falls[0]) / 6 * 1e12)]
+    if pulses:
+        figures.append(("drv_width_ps", (pulses[0][1] - pulses[0][0]) * 1e12))
+    else:
+        print("note: drv makes no pulse through mid-supply, so drv_width_ps is not given", file=sys.stderr)
+    return figures
 
 
-def start_figures(waveform, supply):
-    # a ring that never leaves its balanced state still lets the filter ring, so count its full edges
-    return [("ring_edges", ring_edges(waveform.time, waveform["osc"], waveform["tosc"], supply))]
+def peak_margin(peak):
+    """Distance of the spectral peak from the nearer limit, negative outside them."""
+    return min(peak - peak_limits[0], peak_limits[1] - peak)
 
 
 def measure(waveform):
     supply = np.median(waveform["vddi"])
     start = burst_start(waveform.time, waveform["trig"], supply)
-    return pulse_figures(waveform, start) + start_figures(waveform, supply) + ring_figures(waveform, start, supply)
+    figures = pulse_figures(waveform, start)
+    peak = dict(figures)["peak_ghz"] * 1e9
+    return figures + [("peak_margin_ghz", peak_margin(peak) / 1e9)] + drv_figures(waveform, supply)
 
 
-columns = ["out", "trig", "drv", "vddi", "tosc", "osc"]
+columns = ["out", "trig", "drv", "vddi", "tosc", "osc", "en"]
 
 if __name__ == "__main__":
     sys.exit(command(measure, columns, "pulse.txt"))

@@ -53,12 +53,3 @@ def band_maximum(frequency, values, low, high):
     if not np.any(inside):
         raise MeasureError(f"no frequency point between {low / 1e9:g} and {high / 1e9:g} GHz")
     return values[inside].max()
-
-
-def fourier_coefficients(time, values, start, stop, fundamental, orders, points_per_period=512):
-    periods = int(round((stop - start) * fundamental))
-    count = periods * points_per_period
-    grid = start + (stop - start) * np.arange(count) / count
-    samples = np.interp(grid, time, values)
-    phase = 2j * np.pi * fundamental * (grid - start)
-    return [np.mean(samples * np.exp(-order * phase)) for order in orders]

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -12,19 +13,45 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure_pulse
-from model.crossing import level_crossings
-from model.spectrum import fourier_transform
+from model.crossing import enable_window
 from model.waveform import MeasureError, read
 
 root = Path(__file__).resolve().parent.parent
-peak_target_ghz = 6.25
-bandwidth_min_ghz = 3.0
-amplitude_target_mv = 150
-psd_target_dbm = -43.3
-peak_window_ghz = (5.5, 7.0)
-peak_margin_target_db = 1.0
 codes = (0, 1, 2, 3)
-vctrl_steps = 9
+vctrl_step = 0.025
+peak_target_ghz = 6.25
+peak_margin_min_ghz = 0.4
+bandwidth_min_ghz = 4.0
+psd_max_dbm = -43.3
+monotonic_width_ps = 115
+run_timeout_s = 600
+
+fields = ["vctrl", "code", "peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
+          "drv_pulses", "drv_width_ps", "tosc_width_ps", "tosc_margin_ps", "stage_delay_ps", "rejected", "failure"]
+chosen_figures = ["peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
+                  "drv_pulses", "drv_width_ps", "tosc_margin_ps", "stage_delay_ps"]
+
+
+class SimulationError(Exception):
+    pass
+
+
+def vctrl_points(vdd):
+    """VCTRL from 0 V in 25 mV steps up to the supply, which is the last point only when it lies on the grid."""
+    count = math.floor(vdd / vctrl_step + 1e-6) + 1
+    return [round(index * vctrl_step, 4) for index in range(count)]
+
+
+def spice_init():
+    """The ngspice start-up file that signoff writes, which must hold the run to one thread."""
+    path = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    text = path.read_text()
+    settings = re.findall(r"(?m)^\s*set\s+num_threads\s*=\s*(\S+)\s*$", text)
+    if not settings or any(setting != "1" for setting in settings):
+        raise SimulationError(f"{path} does not hold ngspice to one thread (set num_threads=1)")
+    return text
 
 
 def pulse_body():
@@ -46,106 +73,155 @@ def deck(vctrl, code):
         f'.include "{root / "benches" / "trim.spice"}"',
         f'.include "{root / "benches" / "harness.inc"}"',
         pulse_body(),
+        # these follow the trim table, so they override its row
         f".param vctrl_volts = {vctrl:.4f}",
         f".param bank_code = {code}",
         ".end",
     ])
 
 
-def simulate(point):
-    vctrl, code = point
+def simulate(vctrl, code, startup):
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"code{code}_vctrl{vctrl:.3f}"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # deck and one-thread start-up file
+    (folder / ".spiceinit").write_text(startup)
     (folder / "pulse.sp").write_text(deck(vctrl, code))
-    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed at vctrl {vctrl:.3f} code {code}, see {folder / 'run.log'}")
+
     try:
-        waveform = read(folder / "pulse.txt", measure_pulse.columns)
-        figures = dict(measure_pulse.measure(waveform))
-        figures["osc_fall_ps"] = osc_fall(waveform)
-        figures["peak_margin_db"] = peak_margin(waveform)
+        done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=run_timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran over {run_timeout_s} s at vctrl {vctrl:.3f} code {code} in {folder}")
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small", log):
+        raise SimulationError(f"ngspice failed at vctrl {vctrl:.3f} code {code}, see {folder / 'run.log'}")
+
+    # figures of the point
+    point = {"vctrl": vctrl, "code": code}
+    try:
+        with np.errstate(all="ignore"):
+            waveform = read(folder / "pulse.txt", measure_pulse.columns)
+            figures = dict(measure_pulse.measure(waveform))
+            rise, fall = enable_window(waveform.time, waveform["tosc"], np.median(waveform["vddi"]))
+        figures["tosc_width_ps"] = (fall - rise) * 1e12
+        broken = [name for name, value in figures.items() if not np.isfinite(value)]
+        if broken:
+            raise MeasureError(f"{', '.join(broken)} not a finite number")
+        point.update(figures)
     except MeasureError as error:
-        figures = {"failure": str(error)}
-    return {"vctrl": vctrl, "code": code, **figures}
+        point["failure"] = str(error)
+    return point
 
 
-def peak_margin(waveform):
-    """How far the spectrum inside the peak window stands above its highest point outside it, from 1 to 12 GHz."""
-    supply = np.median(waveform["vddi"])
-    start = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
-    frequency, transform = fourier_transform(waveform.time, waveform["out"], start, waveform.time[-1],
-                                             measure_pulse.sample_step, measure_pulse.resolution)
-    level = 20 * np.log10(np.abs(transform) + 1e-30)
-    inside = (frequency >= peak_window_ghz[0] * 1e9) & (frequency <= peak_window_ghz[1] * 1e9)
-    outside = ~inside & (frequency >= 1e9) & (frequency <= 12e9)
-    return level[inside].max() - level[outside].max()
-
-
-def osc_fall(waveform):
-    """Time of the ring output's first fall through mid-supply after the trig edge."""
-    supply = np.median(waveform["vddi"])
-    edge = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
-    after = waveform.time > edge
-    instants, rising = level_crossings(waveform.time[after], waveform["osc"][after], supply / 2)
-    falling = ~rising
-    return (instants[falling][0] - edge) * 1e12 if falling.any() else np.nan
-
-
-def shortfall(point):
-    """How far a point misses the rows and the amplitude and psd targets, zero when it meets them all."""
+def rejections(point):
+    """Why a point misses the trim rules, empty when it meets them all."""
     if "failure" in point:
-        return np.inf
-    return (max(0.0, bandwidth_min_ghz - point["bw10_ghz"]) / bandwidth_min_ghz
-            + max(0.0, amplitude_target_mv - point["vpp_mv"]) / amplitude_target_mv
-            + max(0.0, point["psd_line_dbm_mhz"] - psd_target_dbm) / 10
-            + max(0.0, 5.5 - point["peak_ghz"], point["peak_ghz"] - 7.0) / 1.5
-            + max(0.0, peak_margin_target_db - point["peak_margin_db"]) / 10)
+        return [f"measure failed: {point['failure']}"]
+    checks = [
+        (point["drv_pulses"] != 1, f"{point['drv_pulses']:g} drv pulses"),
+        (point["tosc_margin_ps"] < point["stage_delay_ps"],
+         f"tosc margin {point['tosc_margin_ps']:.1f} ps under one stage delay of {point['stage_delay_ps']:.1f} ps"),
+        (point["peak_margin_ghz"] < peak_margin_min_ghz,
+         f"peak {point['peak_ghz']:.3f} GHz within {peak_margin_min_ghz} GHz of a limit"),
+        (point["bw10_ghz"] < bandwidth_min_ghz, f"bandwidth {point['bw10_ghz']:.2f} GHz under {bandwidth_min_ghz}"),
+        (point["psd_line_dbm_mhz"] > psd_max_dbm,
+         f"line psd {point['psd_line_dbm_mhz']:.2f} dBm/MHz above {psd_max_dbm}"),
+    ]
+    return [reason for failed, reason in checks if failed]
+
+
+def distance(point):
+    return abs(point["peak_ghz"] - peak_target_ghz) if "peak_ghz" in point else math.inf
 
 
 def choose(points):
-    return min(points, key=lambda point: (shortfall(point), abs(point.get("peak_ghz", 0) - peak_target_ghz),
-                                           -point.get("vpp_mv", 0)))
+    """The accepted point nearest 6.25 GHz, then the smallest code and the lowest VCTRL; None if none is accepted."""
+    accepted = [point for point in points if not rejections(point)]
+    return min(accepted, key=lambda point: (distance(point), point["code"], point["vctrl"]), default=None)
+
+
+def best_rejected(points):
+    """The point with the fewest reasons to reject it, then the one nearest 6.25 GHz."""
+    return min(points, key=lambda point: (len(rejections(point)), distance(point), point["code"], point["vctrl"]))
+
+
+def monotonic_span(points):
+    """Lowest and highest peak of the longest run of neighbouring VCTRL points, each with one DRV pulse under 115 ps,
+    over which the peak moves one way only; None if no point has such a pulse. Among runs of equal length the one at
+    the lower VCTRL counts."""
+    longest, run = [], []
+    for point in sorted(points, key=lambda point: point["vctrl"]):
+        if "failure" in point or point["drv_pulses"] != 1 or point["drv_width_ps"] >= monotonic_width_ps:
+            run = []
+            continue
+        run = run + [point]
+        steps = np.diff([item["peak_ghz"] for item in run])
+        if not (np.all(steps >= 0) or np.all(steps <= 0)):
+            # the turning point starts the next run
+            run = run[-2:]
+        if len(run) > len(longest):
+            longest = run
+    if not longest:
+        return None
+    peaks = [point["peak_ghz"] for point in longest]
+    return min(peaks), max(peaks)
+
+
+def write_grid(points, path):
+    with open(path, "w", newline="") as table:
+        writer = csv.DictWriter(table, fields)
+        writer.writeheader()
+        for point in points:
+            writer.writerow({**point, "rejected": "; ".join(rejections(point))})
 
 
 def main():
+    """Sweep VCTRL and the bank code at one corner and print the trim row.
+
+    Each code's monotonic span is printed as two values under one name, monotonic_span_code{N}_ghz, the lowest
+    peak first and the highest second."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=6)
     arguments = parser.parse_args()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR", "PDK_ROOT"):
         if name not in os.environ:
             sys.exit(f"trim_search.py: {name} is not set; run it as a command bench")
 
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    grid = [(vctrl, code) for code in codes for vctrl in np.linspace(0, vdd, vctrl_steps)]
+    # every point in its own folder
+    grid = [(vctrl, code) for code in codes for vctrl in vctrl_points(float(os.environ["SIGNOFF_VDD"]))]
+    pool = ThreadPoolExecutor(arguments.jobs)
     try:
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            points = list(pool.map(simulate, grid))
-    except MeasureError as error:
+        startup = spice_init()
+        points = list(pool.map(lambda point: simulate(*point, startup), grid))
+    except SimulationError as error:
         sys.exit(f"trim_search.py: {error}")
+    finally:
+        pool.shutdown(cancel_futures=True)
+    write_grid(points, Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv")
 
-    fields = ["vctrl", "code", "peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "peak_margin_db",
-              "ring_edges", "osc_fall_ps", "failure"]
-    with open(Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv", "w", newline="") as table:
-        writer = csv.DictWriter(table, fields, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(points)
+    # monotonic span of each code
+    for code in codes:
+        span = monotonic_span([point for point in points if point["code"] == code])
+        if span is None:
+            print(f"note: code {code} has no point with one drv pulse under {monotonic_width_ps} ps, "
+                  "so it has no monotonic span", file=sys.stderr)
+            continue
+        for peak in span:
+            print(f"monotonic_span_code{code}_ghz = {peak:.4f}")
 
-    best = choose(points)
-    if "failure" in best:
-        sys.exit(f"trim_search.py: no point of the grid gave a burst: {best['failure']}")
-    print(f"trim_vctrl = {best['vctrl']:.4f}")
-    print(f"trim_code = {best['code']}")
-    print(f"trim_shortfall = {shortfall(best):.4f}")
-    for name in ("peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz", "peak_margin_db", "ring_edges"):
-        print(f"{name} = {best[name]:.4f}")
-
-    # vctrl must move the ring's crossings at the chosen point
-    neighbours = [point for point in points if point["code"] == best["code"] and "failure" not in point
-                  and 0 < abs(point["vctrl"] - best["vctrl"]) < 1.5 * vdd / (vctrl_steps - 1)]
-    shifts = [abs(point["osc_fall_ps"] - best["osc_fall_ps"]) for point in neighbours]
-    print(f"tuning_ps = {max(shifts, default=np.nan):.4f}")
+    # chosen row
+    chosen = choose(points)
+    if chosen is None:
+        best = best_rejected(points)
+        sys.exit(f"trim_search.py: no point meets the trim rules; the best, vctrl {best['vctrl']:.3f} V "
+                 f"code {best['code']}, is rejected for: {'; '.join(rejections(best))}")
+    print(f"trim_vctrl = {chosen['vctrl']:.4f}")
+    print(f"trim_code = {chosen['code']}")
+    print(f"trim_tosc_ps = {chosen['tosc_width_ps']:.4f}")
+    for name in chosen_figures:
+        print(f"{name} = {chosen[name]:.4f}")
 
 
 if __name__ == "__main__":

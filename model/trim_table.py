@@ -14,6 +14,9 @@ first_guesses = {
     "fast_1p32V_m40C": (0.45, 3),
 }
 
+# the design's TOSC width of each code at typical, for a row whose record holds no measured width
+design_widths_ps = {0: 650, 1: 750, 2: 850, 3: 950}
+
 
 def swept(corner):
     path = root / "results" / "trim" / f"{corner}.txt"
@@ -22,15 +25,24 @@ def swept(corner):
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
     if "trim_vctrl" not in figures or "trim_code" not in figures:
         sys.exit(f"trim_table.py: {path} has no trim_vctrl or trim_code")
-    return float(figures["trim_vctrl"]), int(figures["trim_code"])
+    width = float(figures["trim_tosc_ps"]) if "trim_tosc_ps" in figures else None
+    return float(figures["trim_vctrl"]), int(figures["trim_code"]), width
 
 
 def main():
     rows = []
     for index, corner in enumerate(corners):
         found = swept(corner)
-        source = f"sweep in results/trim/{corner}.csv" if found else "first guess, not swept yet"
-        rows.append((index, corner, *(found or first_guesses[corner]), source))
+        if found:
+            vctrl, code, width = found
+            source = f"sweep in results/trim/{corner}.csv"
+        else:
+            (vctrl, code), width = first_guesses[corner], None
+            source = "first guess, not swept yet"
+        if width is None:
+            width = design_widths_ps[code]
+            source += ", tosc_width not measured but the design's typical width of the code"
+        rows.append((index, corner, vctrl, code, f"{width:.1f}p", source))
 
     def chain(column):
         text = f"{rows[-1][column]}"
@@ -39,11 +51,13 @@ def main():
         return text
 
     lines = ["* trim table, written by model/trim_table.py from results/trim; do not edit by hand"]
-    lines += [f"* row {index} {corner}: vctrl {vctrl:g} V, code {code}, {source}" for index, corner, vctrl, code, source in rows]
+    lines += [f"* row {index} {corner}: vctrl {vctrl:g} V, code {code}, tosc_width {width}, {source}"
+              for index, corner, vctrl, code, width, source in rows]
     lines += [
         ".param trim = 0",
         f".param vctrl_volts = {{{chain(2)}}}",
         f".param bank_code = {{{chain(3)}}}",
+        f".param tosc_width = {{{chain(4)}}}",
         ".param d1_level = {vdd * (bank_code - 2 * floor(bank_code / 2))}",
         ".param d2_level = {vdd * floor(bank_code / 2)}",
     ]

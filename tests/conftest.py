@@ -20,18 +20,18 @@ def time_grid(start, stop, step, corners=(), seed=1):
     return np.union1d(np.append(time, stop), np.asarray(corners, dtype=float))
 
 
-def trig_wave(time, edges, widths):
+def trig_wave(time, edges, widths, rise=trig_rise):
     value = np.zeros_like(time)
     for edge, width in zip(edges, np.broadcast_to(widths, len(edges))):
-        rise = np.clip((time - edge) / trig_rise + 0.5, 0, 1)
-        fall = np.clip((time - edge - width) / trig_rise + 0.5, 0, 1)
-        value += supply * (rise - fall)
+        up = np.clip((time - edge) / rise + 0.5, 0, 1)
+        down = np.clip((time - edge - width) / rise + 0.5, 0, 1)
+        value += supply * (up - down)
     return value
 
 
-def trig_corners(edges, widths):
+def trig_corners(edges, widths, rise=trig_rise):
     corners = [edge + offset for edge, width in zip(edges, np.broadcast_to(widths, len(edges)))
-               for offset in (-trig_rise / 2, trig_rise / 2, width - trig_rise / 2, width + trig_rise / 2)]
+               for offset in (-rise / 2, rise / 2, width - rise / 2, width + rise / 2)]
     return corners
 
 
@@ -64,19 +64,36 @@ def write(path, time, columns):
     return path
 
 
-def pulse_record(amplitude=0.2, duty=0.3):
-    edge, center = 1e-9, 1.6e-9
-    drv_start, drv_periods, ring = 1.25e-9, 6, 3.2e9
-    corners = trig_corners([edge], 2e-9) + square_corners(drv_start, drv_periods, ring, duty, 20e-12)
+def pulses_wave(time, pulses, rise):
+    return trig_wave(time, [start for start, _ in pulses], [width for _, width in pulses], rise)
+
+
+def pulses_corners(pulses, rise):
+    return trig_corners([start for start, _ in pulses], [width for _, width in pulses], rise)
+
+
+# one burst, each pulse as (start, width) timed at mid-supply
+trig_pulses = [(1.0e-9, 2.0e-9)]
+tosc_pulses = [(1.05e-9, 0.7e-9)]
+en_pulses = [(1.35e-9, 0.17e-9)]
+drv_pulses = [(1.38e-9, 100e-12)]
+ring_start, ring_period = 1.2e-9, 300e-12
+
+
+def pulse_record(amplitude=0.2, carrier=6.25e9, tosc=tosc_pulses, en=en_pulses, drv=drv_pulses,
+                 ring_start=ring_start, ring_period=ring_period, ring_periods=3):
+    """A burst at the carrier; osc falls at ring_start and once every ring period after it."""
+    center = 1.6e-9
+    edges = {"trig": (trig_pulses, trig_rise), "tosc": (tosc, trig_rise), "en": (en, 30e-12), "drv": (drv, 20e-12)}
+    corners = [corner for pulses, rise in edges.values() for corner in pulses_corners(pulses, rise)]
+    corners += square_corners(ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
     time = time_grid(0, 4e-9, 1e-12, corners)
-    return time, {
-        "out": gaussian_burst(time, center, amplitude, 6.25e9, 0.12e-9),
-        "trig": trig_wave(time, [edge], 2e-9),
-        "drv": square_wave(time, drv_start, drv_periods, ring, duty, 20e-12),
-        "vddi": supply - 0.002 * np.exp(-((time - center) / 0.3e-9) ** 2),
-        "tosc": trig_wave(time, [1.15e-9], 0.4e-9),
-        "osc": supply - square_wave(time, 1.2e-9, 2, 5e9, 0.5, 20e-12),
-    }
+
+    columns = {name: pulses_wave(time, pulses, rise) for name, (pulses, rise) in edges.items()}
+    columns["out"] = gaussian_burst(time, center, amplitude, carrier, 0.12e-9)
+    columns["vddi"] = supply - 0.002 * np.exp(-((time - center) / 0.3e-9) ** 2)
+    columns["osc"] = supply - square_wave(time, ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
+    return time, columns
 
 
 @pytest.fixture

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from conftest import square_wave, supply, time_grid, trig_corners, trig_wave, write
+from conftest import supply, time_grid, trig_corners, trig_wave, write
 from model import measure_wakeup
-from model.crossing import ring_edges
+from model.crossing import enable_window, level_pulses
 from model.waveform import MeasureError, read
 
 ring = 6.4e9
@@ -127,42 +127,66 @@ def test_record_cut_after_wake_fails(tmp_path):
         figures_of(wakeup_file(tmp_path / "wakeup.txt", stop=wake + 1e-9))
 
 
-def ring_record(osc_of_time, enable_start=1.0e-9, enable_width=0.4e-9):
-    time = time_grid(0, 2e-9, 1e-12)
-    return time, osc_of_time(time), trig_wave(time, [enable_start], enable_width)
+def ramps(points, stop=3e-9):
+    """A piecewise-linear signal through (time, value) points, each point a time step of the record."""
+    corners = [time for time, _ in points]
+    time = time_grid(0, stop, 1e-12, corners)
+    return time, np.interp(time, corners, [value for _, value in points])
 
 
-def square_ring(time, start=1.05e-9, periods=2, frequency=5e9):
-    return supply - square_wave(time, start, periods, frequency, 0.5, 20e-12)
+def trapezoid(rise_start, rise, fall_start, fall, high=supply):
+    return [(rise_start, 0.0), (rise_start + rise, high), (fall_start, high), (fall_start + fall, 0.0)]
 
 
-def test_ring_edges_counts_full_swings_inside_the_enable():
-    time, osc, enable = ring_record(square_ring)
-    assert ring_edges(time, osc, enable, supply) == 4
-    time, osc, enable = ring_record(lambda time: square_ring(time, periods=1))
-    assert ring_edges(time, osc, enable, supply) == 2
+def test_level_pulses_are_timed_at_the_level():
+    # unequal edges, so a pulse timed at the band's edge or at the ramp's ends reads differently
+    time, values = ramps([(0, 0.0)] + trapezoid(1.0e-9, 100e-12, 1.5e-9, 200e-12)
+                         + trapezoid(2.0e-9, 40e-12, 2.3e-9, 40e-12))
+    pulses = level_pulses(time, values, supply / 2, 0.05 * supply)
+    assert np.array(pulses) == pytest.approx(np.array([[1.05e-9, 1.6e-9], [2.02e-9, 2.32e-9]]), abs=1e-15)
 
 
-def test_ring_edges_ignores_swings_outside_the_enable():
-    time, osc, enable = ring_record(lambda time: square_ring(time, start=1.5e-9))
-    assert ring_edges(time, osc, enable, supply) == 0
+def test_level_pulses_ignore_swings_inside_the_band():
+    # a glitch that crosses the level without leaving the band, and a dip inside the band in a pulse
+    level, band = supply / 2, 0.05 * supply
+    time, values = ramps([(0, 0.0), (0.5e-9, 0.0), (0.6e-9, level + 0.5 * band), (0.7e-9, 0.0),
+                          (1.0e-9, 0.0), (1.1e-9, supply), (1.3e-9, supply), (1.35e-9, level - 0.5 * band),
+                          (1.4e-9, supply), (1.6e-9, supply), (1.7e-9, 0.0)])
+    pulses = level_pulses(time, values, level, band)
+    assert np.array(pulses) == pytest.approx(np.array([[1.05e-9, 1.65e-9]]), abs=1e-15)
 
 
-def test_stalled_ring_has_no_edges():
-    # all stages fall together to mid-rail and stay there until the enable ends
-    def stalled(time):
-        return supply - 0.7 * supply * np.clip((time - 1.02e-9) / 50e-12, 0, 1) * (time < 1.4e-9)
-
-    time, osc, enable = ring_record(stalled)
-    assert ring_edges(time, osc, enable, supply) == 0
+def test_a_pulse_still_high_at_the_end_fails():
+    time, values = ramps([(0, 0.0), (1.0e-9, 0.0), (1.1e-9, supply)])
+    with pytest.raises(MeasureError, match="does not fall before the record ends"):
+        level_pulses(time, values, supply / 2, 0.05 * supply)
 
 
-def test_a_single_fall_is_one_edge():
-    def fall(time):
-        return supply * (1 - np.clip((time - 1.1e-9) / 30e-12, 0, 1))
+@pytest.mark.parametrize("first_width, second_width", [(300e-12, 700e-12), (700e-12, 300e-12)])
+def test_enable_window_is_the_first_pulse(first_width, second_width):
+    time, tosc = ramps([(0, 0.0)] + trapezoid(0.5e-9, 60e-12, 0.5e-9 + first_width, 60e-12)
+                       + trapezoid(1.8e-9, 60e-12, 1.8e-9 + second_width, 60e-12))
+    rise, fall = enable_window(time, tosc, supply)
+    assert rise == pytest.approx(0.53e-9, abs=1e-15)
+    assert fall == pytest.approx(0.53e-9 + first_width, abs=1e-15)
 
-    time, osc, enable = ring_record(fall)
-    assert ring_edges(time, osc, enable, supply) == 1
+
+def test_enable_window_follows_the_supply():
+    # at 1.08 V, mid-supply sits 54 % of the way up a 1.0 V swing
+    time, tosc = ramps([(0, 0.0)] + trapezoid(0.5e-9, 100e-12, 1.0e-9, 100e-12, high=1.0))
+    rise, fall = enable_window(time, tosc, 1.08)
+    assert rise == pytest.approx(0.554e-9, abs=1e-15)
+    assert fall == pytest.approx(1.046e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0.0), (3e-9, 0.0)],
+    [(0, 0.0), (1e-9, 0.0), (1.1e-9, 0.53 * supply), (1.2e-9, 0.0)],
+])
+def test_enable_window_without_a_rise_fails(points):
+    time, tosc = ramps(points)
+    with pytest.raises(MeasureError, match="tosc never rises"):
+        enable_window(time, tosc, supply)
 
 
 @pytest.mark.parametrize("graze_in_steady", [True, False])

@@ -3,8 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import (gaussian_burst, pulse_record, square_corners, square_wave, supply, time_grid,
-                      trig_corners, trig_wave, write)
+from conftest import gaussian_burst, pulse_record, supply, time_grid, trig_corners, trig_wave, write
 from model import measure_pulse
 from model.spectrum import line_psd_dbm
 from model.waveform import MeasureError, read
@@ -116,34 +115,3 @@ def test_no_trigger_edge_fails(tmp_path):
     waveform = read(write(tmp_path / "pulse.txt", time, columns), list(columns))
     with pytest.raises(MeasureError, match="no trig rising edge"):
         measure_pulse.measure(waveform)
-
-
-def ring_of(path, duty, periods=8, rise=20e-12, frequency=3.2e9):
-    start = 1.2e-9
-    time = time_grid(0, 5e-9, 1e-12, square_corners(start, periods, frequency, duty, rise))
-    drv = square_wave(time, start, periods, frequency, duty, rise)
-    waveform = read(write(path, time, {"drv": drv}), ["drv"])
-    return dict(measure_pulse.ring_figures(waveform, edge, supply))
-
-
-def test_harmonics_of_a_one_third_duty_cycle(tmp_path):
-    duty, rise, frequency = 0.3, 20e-12, 3.2e9
-    figures = ring_of(tmp_path / "drv.txt", duty, rise=rise, frequency=frequency)
-
-    # a trapezoidal wave has |c_k| proportional to |sinc(k d) sinc(k f0 tr)|
-    def coefficient(order):
-        return abs(np.sinc(order * duty) * np.sinc(order * frequency * rise))
-
-    assert figures["ring_ghz"] == pytest.approx(frequency / 1e9, rel=1e-3)
-    assert figures["h2_db"] == pytest.approx(20 * math.log10(coefficient(2) / coefficient(1)), abs=0.1)
-    assert figures["h3_db"] == pytest.approx(20 * math.log10(coefficient(3) / coefficient(2)), abs=0.1)
-
-
-def test_half_duty_has_no_second_harmonic(tmp_path):
-    figures = ring_of(tmp_path / "drv.txt", 0.5)
-    assert figures["h2_db"] < -40
-
-
-def test_ring_without_a_full_period_gives_no_harmonics(tmp_path):
-    assert ring_of(tmp_path / "drv.txt", 0.3, periods=1) == {}
-    assert set(ring_of(tmp_path / "two.txt", 0.3, periods=2)) == {"ring_ghz", "h2_db", "h3_db"}

@@ -9,8 +9,6 @@ import pytest
 from conftest import pulse_record, root, write
 from model.waveform import MeasureError, read, resample
 
-pulse_names = ["out", "trig", "drv", "vddi", "tosc", "osc"]
-
 
 def small_file(path):
     time = np.array([0.0, 1e-12, 3e-12, 4e-12])
@@ -82,7 +80,8 @@ def test_pulse_command_reads_signoff_dir(tmp_path, pulse_file):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(["peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
-                                    "ring_edges", "ring_ghz", "h2_db", "h3_db"])
+                                    "peak_margin_ghz", "drv_pulses", "tosc_margin_ps", "stage_delay_ps",
+                                    "drv_width_ps"])
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in result.stdout.splitlines())
 
 

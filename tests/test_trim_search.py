@@ -1,0 +1,173 @@
+import random
+
+import pytest
+
+from model import trim_search
+from model.trim_search import SimulationError, best_rejected, choose, monotonic_span, rejections, vctrl_points
+
+
+def point(vctrl=0.5, code=1, peak=6.3, **figures):
+    values = {"vctrl": vctrl, "code": code, "peak_ghz": peak, "peak_margin_ghz": min(peak - 5.5, 7.0 - peak),
+              "bw10_ghz": 5.0, "vpp_mv": 200.0, "duration_ns": 0.4, "psd_line_dbm_mhz": -45.0, "drv_pulses": 1,
+              "drv_width_ps": 100.0, "tosc_width_ps": 700.0, "tosc_margin_ps": 120.0, "stage_delay_ps": 48.0}
+    return {**values, **figures}
+
+
+@pytest.mark.parametrize("figures, reason", [
+    ({"drv_pulses": 0}, "0 drv pulses"),
+    ({"drv_pulses": 2}, "2 drv pulses"),
+    ({"tosc_margin_ps": 47.9}, "tosc margin 47.9 ps under one stage delay of 48.0 ps"),
+    ({"tosc_margin_ps": -10.0}, "tosc margin -10.0 ps under one stage delay of 48.0 ps"),
+    ({"peak": 5.89}, "peak 5.890 GHz within 0.4 GHz of a limit"),
+    ({"peak": 6.61}, "peak 6.610 GHz within 0.4 GHz of a limit"),
+    ({"bw10_ghz": 3.99}, "bandwidth 3.99 GHz under 4.0"),
+    ({"psd_line_dbm_mhz": -43.2}, "line psd -43.20 dBm/MHz above -43.3"),
+])
+def test_each_rule_rejects(figures, reason):
+    assert rejections(point(**figures)) == [reason]
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {"tosc_margin_ps": 48.0},
+    {"peak": 5.91},
+    {"peak": 6.59},
+    {"bw10_ghz": 4.0},
+    {"psd_line_dbm_mhz": -43.3},
+])
+def test_points_on_the_limits_are_accepted(figures):
+    assert rejections(point(**figures)) == []
+
+
+def test_a_failed_measure_is_rejected():
+    failed = {"vctrl": 0.5, "code": 1, "failure": "osc falls 1 times while tosc is high"}
+    assert rejections(failed) == ["measure failed: osc falls 1 times while tosc is high"]
+    assert choose([failed]) is None
+
+
+def test_every_reason_is_given():
+    assert len(rejections(point(drv_pulses=2, bw10_ghz=3.0, psd_line_dbm_mhz=-40.0))) == 3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearest_accepted_point_is_chosen(reverse):
+    points = [point(vctrl=0.4, code=0, peak=6.30), point(vctrl=0.6, code=2, peak=6.22),
+              point(vctrl=0.5, code=1, peak=6.25, drv_pulses=2)]
+    if reverse:
+        points.reverse()
+    chosen = choose(points)
+    assert (chosen["vctrl"], chosen["code"]) == (0.6, 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_smallest_code_wins_among_equals(reverse):
+    # 6.125 and 6.375 GHz lie exactly 0.125 GHz either side of 6.25 GHz
+    points = [point(vctrl=0.3, code=1, peak=6.375), point(vctrl=0.7, code=0, peak=6.125),
+              point(vctrl=0.2, code=3, peak=6.125)]
+    if reverse:
+        points.reverse()
+    chosen = choose(points)
+    assert (chosen["vctrl"], chosen["code"]) == (0.7, 0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_rejected_point_has_fewest_reasons_then_is_nearest(reverse):
+    points = [point(vctrl=0.1, code=0, peak=6.25, drv_pulses=2, bw10_ghz=3.0),
+              point(vctrl=0.2, code=1, peak=6.45, drv_pulses=2),
+              point(vctrl=0.3, code=2, peak=6.35, bw10_ghz=3.5),
+              {"vctrl": 0.4, "code": 0, "failure": "no trig rising edge in the record"}]
+    if reverse:
+        points.reverse()
+    assert choose(points) is None
+    best = best_rejected(points)
+    assert (best["vctrl"], best["code"]) == (0.3, 2)
+
+
+def sweep(peaks, widths=None):
+    widths = widths or [100.0] * len(peaks)
+    points = [point(vctrl=0.025 * index, peak=peak, drv_width_ps=width)
+              for index, (peak, width) in enumerate(zip(peaks, widths))]
+    random.Random(1).shuffle(points)
+    return points
+
+
+def test_monotonic_span_is_the_longest_one_way_run():
+    # runs 7.0 to 6.6, 6.6 to 6.8, then 6.8 down to 5.8
+    peaks = [7.0, 6.8, 6.6, 6.8, 6.5, 6.2, 5.8]
+    assert monotonic_span(sweep(peaks)) == (5.8, 6.8)
+
+
+def test_monotonic_span_rising_with_vctrl():
+    peaks = [5.7, 5.9, 6.3, 6.2, 6.0]
+    assert monotonic_span(sweep(peaks)) == (5.7, 6.3)
+
+
+def test_long_pulses_break_the_run():
+    peaks = [7.0, 6.8, 6.6, 6.4, 6.2, 6.0, 5.8]
+    widths = [100.0, 105.0, 115.0, 100.0, 110.0, 112.0, 114.9]
+    assert monotonic_span(sweep(peaks, widths)) == (5.8, 6.4)
+
+
+def test_no_short_pulse_gives_no_span():
+    assert monotonic_span(sweep([6.0, 6.1], [120.0, 130.0])) is None
+    assert monotonic_span([point(drv_pulses=0)]) is None
+
+
+@pytest.mark.parametrize("vdd, count, last", [(1.2, 49, 1.2), (1.08, 44, 1.075), (1.32, 53, 1.3)])
+def test_vctrl_grid(vdd, count, last):
+    points = vctrl_points(vdd)
+    assert len(points) == count
+    assert points[0] == 0.0
+    assert points[1] == pytest.approx(0.025)
+    assert points[-1] == pytest.approx(last)
+
+
+@pytest.mark.parametrize("text, good", [
+    ("set num_threads=1\nset ng_nomodcheck\n", True),
+    ("set ng_nomodcheck\n", False),
+    ("set num_threads=4\n", False),
+    ("set num_threads=1\nset num_threads=8\n", False),
+])
+def test_spice_init_must_hold_one_thread(tmp_path, monkeypatch, text, good):
+    (tmp_path / ".spiceinit").write_text(text)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    if good:
+        assert trim_search.spice_init() == text
+    else:
+        with pytest.raises(SimulationError, match="one thread"):
+            trim_search.spice_init()
+
+
+def test_missing_spice_init_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(SimulationError, match="is missing"):
+        trim_search.spice_init()
+
+
+def run_search(tmp_path, monkeypatch, figures):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.05")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setattr("sys.argv", ["trim_search.py"])
+    monkeypatch.setattr(trim_search, "simulate",
+                        lambda vctrl, code, startup: point(vctrl=vctrl, code=code, **figures(vctrl, code)))
+    trim_search.main()
+
+
+def test_search_prints_the_chosen_row(tmp_path, monkeypatch, capsys):
+    run_search(tmp_path, monkeypatch, lambda vctrl, code: {"peak": 5.95 + 2 * vctrl + 0.2 * code})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "monotonic" not in line)
+    assert (printed["trim_vctrl"], printed["trim_code"]) == ("0.0500", "1")
+    assert printed["trim_tosc_ps"] == "700.0000"
+    assert len((tmp_path / "trim_grid.csv").read_text().splitlines()) == 1 + 3 * 4
+
+
+def test_search_without_an_accepted_point_fails(tmp_path, monkeypatch):
+    def figures(vctrl, code):
+        return {"peak": 6.25, "drv_pulses": 2, "psd_line_dbm_mhz": -40.0} if code == 0 else {"peak": 6.0 + vctrl, "bw10_ghz": 3.0}
+
+    with pytest.raises(SystemExit, match=r"the best, vctrl 0\.050 V code 1, is rejected for: bandwidth 3\.00"):
+        run_search(tmp_path, monkeypatch, figures)
