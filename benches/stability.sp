@@ -1,4 +1,5 @@
 pigeon-chirp buffer stage-one loop stability
+.include ../netlist/ring.spice
 .include ../netlist/buffer.spice
 .include ../netlist/filter.spice
 .include trim.spice
@@ -6,7 +7,9 @@ pigeon-chirp buffer stage-one loop stability
 .param vdd = 1.2
 vsupply vdd 0 {vdd}
 
-* enable held high
+* enable and ring footer gate held high
+ven en_src 0 {vdd}
+ren en_src en 1k
 vtosc tosc_src 0 {vdd}
 rtosc tosc_src tosc 1k
 
@@ -14,36 +17,27 @@ rtosc tosc_src tosc 1k
 vctrl vctrl_src 0 {vctrl_volts}
 rctrl vctrl_src vctrl 10k
 
-* replica of the tuned header, the footer and the three stages, sizes as in the ring
-xm6 vr vgate vdd vdd sg13_lv_pmos w=72u l=0.13u ng=36
-xm6f vr 0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* replica of the ring's tuned header and footer, copied by hand from netlist/ring.spice,
+* since the ring subcircuit has no ports for them
+xm6 vr vgate vdd vdd sg13_lv_pmos w=216u l=0.13u ng=108
+xm6f vr 0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xrg vctrl vgate 0 rppd w=0.5u l=20u b=0
 xcg vdd vgate cap_cmim w=8u l=8u
-xm4 vg tosc 0 0 sg13_lv_nmos w=48u l=0.13u ng=24
+xm4 vg tosc 0 0 sg13_lv_nmos w=144u l=0.13u ng=72
 
 * stage three drives osc from n2, which stage two holds at its self-bias point through rosc2,
 * so osc sees the ring's own source impedance rather than a stage shorted by its rosc
-xm2n n2 n1 vg 0 sg13_lv_nmos w=12u l=0.13u ng=6
-xm2p n2 n1 vr vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xstage2 n1 n2 vr vg vdd 0 ring_stage
 xrosc2 n1 n2 0 rppd w=0.5u l=15u b=0
-xm3n osc n2 vg 0 sg13_lv_nmos w=12u l=0.13u ng=6
-xm3p osc n2 vr vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xstage3 n2 osc vr vg vdd 0 ring_stage
 xrosc3 n2 osc 0 rppd w=0.5u l=15u b=0
 
 * stage one draws its share of the header and footer current at the same bias
-xm1n one_out one_in vg 0 sg13_lv_nmos w=12u l=0.13u ng=6
-xm1p one_out one_in vr vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xstage1 one_in one_out vr vg vdd 0 ring_stage
 xrone one_in one_out 0 rppd w=0.5u l=15u b=0
 
-* ring wire loads
-xcw1 n1 0 cparasitic c=4f
-xcw2 n2 0 cparasitic c=4f
-xcwosc osc 0 cparasitic c=4f
-xcwr vr 0 cparasitic c=6f
-xcwg vg 0 cparasitic c=6f
-
 * the buffer with fb opened by the probe
-xbuffer osc tosc drv fb vdd 0 buffer
+xbuffer osc en drv fb vdd 0 buffer
 
 * tian probe, open for ac only: v(osc) - v(fb) = vprobe, iprobe into osc
 vprobe osc fb dc 0 ac 1
@@ -81,7 +75,7 @@ let loop_phase = cph(loopgain) * 180 / pi
 let low_frequency_gain_db = loop_db[0]
 print low_frequency_gain_db
 
-* no unity-gain crossing leaves unity_hz unset, which voids the run
+* a failed meas leaves no vector, and ngspice's error on the later let voids the run
 meas ac unity_hz when loop_db=0 fall=last
 meas ac phase_at_unity find loop_phase at=unity_hz
 let phase_margin_deg = 180 + phase_at_unity

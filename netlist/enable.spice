@@ -12,6 +12,7 @@ xac a_n b_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8        ; ends en, one stage 
 xas1 a_n oscb as1 vss sg13_lv_nmos w=12u l=0.13u ng=6
 xas2 as1 b_n as2 vss sg13_lv_nmos w=12u l=0.13u ng=6      ; no second set once b is set
 xas3 as2 tosc vss vss sg13_lv_nmos w=12u l=0.13u ng=6     ; nor while b_n resets and osc is still low
+xah as2 tosc_b vss vss sg13_lv_nmos w=0.5u l=0.13u        ; holds the stack nodes at vss between bursts, so none carries history
 xakn a_n en vss vss sg13_lv_nmos w=0.3u l=0.13u           ; weak keeper, the set and clear devices override it
 xakp a_n en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -23,6 +24,7 @@ xep en a_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xcr c tosc_b vss vss sg13_lv_nmos w=1u l=0.13u
 xcs1 cs a_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xcs2 c n2 cs vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xch cs tosc vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; holds the stack node at vdd between bursts
 xcn c_n c vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcp c_n c vdd vdd sg13_lv_pmos w=1u l=0.13u
 xckn c c_n vss vss sg13_lv_nmos w=0.5u l=0.13u

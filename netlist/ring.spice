@@ -16,6 +16,8 @@ xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 xm4 vg tosc vss vss sg13_lv_nmos w=144u l=0.13u ng=72    ; footer, twice a stage's nmos
 xm7 vg tosc vdd vdd sg13_lv_pmos w=2u l=0.13u            ; precharges the footer node, so no burst inherits the last one
 xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; holds n1 high against stage one until released
+xm8 n2 tosc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6      ; returns n2 to vdd once tosc falls, not through rosc alone
+xm9 osc tosc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6     ; and osc
 
 * m5 releases n1 only once n2 has fallen, so the ring starts from one defined edge
 xd1n tosc_b tosc vss vss sg13_lv_nmos w=1u l=0.13u       ; light load on tosc

@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from conftest import gaussian_burst, square_corners, square_wave, supply, time_grid, trig_corners, trig_wave, write
+from model import measure_trigger
+
+high, low = 2e-9, 1.5e-9
+first_edge = 1e-9
+
+
+def record(path, edges, amplitude=0.2, width=high, stop=None):
+    """Bursts into 50 ohm with their trig, tosc, osc and en, one for each trig edge."""
+    stop = stop if stop is not None else edges[-1] + 4e-9
+    corners = trig_corners(edges, width)
+    for edge in edges:
+        corners += trig_corners([edge + 0.15e-9], 0.4e-9) + square_corners(edge + 0.2e-9, 2, 5e9, 0.5, 20e-12)
+    time = time_grid(0, stop, 1e-12, [corner for corner in corners if 0 < corner < stop])
+    out = sum(gaussian_burst(time, edge + 0.6e-9, amplitude, 6.25e9, 0.12e-9) for edge in edges)
+    osc = supply - sum(square_wave(time, edge + 0.2e-9, 2, 5e9, 0.5, 20e-12) for edge in edges)
+    return write(path, time, {
+        "out": out,
+        "trig": trig_wave(time, edges, width),
+        "drv": sum(square_wave(time, edge + 0.3e-9, 1, 5e9, 0.5, 20e-12) for edge in edges),
+        "vddi": np.full_like(time, supply),
+        "tosc": trig_wave(time, [edge + 0.15e-9 for edge in edges], 0.4e-9),
+        "osc": osc,
+        "en": trig_wave(time, [edge + 0.25e-9 for edge in edges], 0.2e-9),
+    })
+
+
+def cases(directory, slow_amplitude=0.19, short_edges=(first_edge, first_edge + high + low)):
+    record(directory / "trigger_reference.txt", [first_edge])
+    record(directory / "trigger_slow.txt", [first_edge], amplitude=slow_amplitude)
+    record(directory / "trigger_short.txt", list(short_edges))
+    return directory
+
+
+def figures(capsys, directory):
+    status = measure_trigger.main(["--dir", str(directory)])
+    captured = capsys.readouterr()
+    values = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in values.items()}, captured.err
+
+
+def test_known_answer(tmp_path, capsys):
+    status, values, _ = figures(capsys, cases(tmp_path))
+    assert status == 0
+    assert values["vpp_change_pct"] == pytest.approx(5.0, abs=0.01)
+    assert values["peak_shift_ghz"] == pytest.approx(0.0, abs=0.01)
+    assert values["high_time_ns_short"] == pytest.approx(high * 1e9, abs=0.01)
+    assert values["low_time_ns_short"] == pytest.approx(low * 1e9, abs=0.01)
+    assert values["vpp_mv_short_second"] == pytest.approx(values["vpp_mv_reference"], rel=1e-3)
+    for case in ["reference", "slow", "short_first", "short_second"]:
+        assert f"peak_ghz_{case}" in values and f"drv_pulses_{case}" in values
+
+
+def test_worst_is_taken_in_either_order():
+    reference = {"peak_ghz": 6.0, "vpp_mv": 200.0}
+    far_peak = {"peak_ghz": 6.08, "vpp_mv": 198.0}
+    far_vpp = {"peak_ghz": 5.99, "vpp_mv": 190.0}
+    assert measure_trigger.shifts(reference, [far_peak, far_vpp]) == pytest.approx((0.08, 5.0))
+    assert measure_trigger.shifts(reference, [far_vpp, far_peak]) == pytest.approx((0.08, 5.0))
+
+
+def test_missing_case_fails(tmp_path, capsys):
+    cases(tmp_path)
+    (tmp_path / "trigger_slow.txt").unlink()
+    status, values, error = figures(capsys, tmp_path)
+    assert status == 1 and not values
+    assert "trigger_slow.txt is missing" in error
+
+
+def test_garbled_case_fails(tmp_path, capsys):
+    cases(tmp_path)
+    path = tmp_path / "trigger_reference.txt"
+    lines = path.read_text().split("\n")
+    lines[40] = lines[40].replace(lines[40].split()[1], "garbage", 1)
+    path.write_text("\n".join(lines))
+    status, values, error = figures(capsys, tmp_path)
+    assert status == 1 and not values
+    assert "garbled" in error
+
+
+def test_short_case_without_second_trigger_fails(tmp_path, capsys):
+    status, values, error = figures(capsys, cases(tmp_path, short_edges=(first_edge,)))
+    assert status == 1 and not values
+    assert "1 trig pulses" in error
