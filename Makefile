@@ -7,11 +7,11 @@ PULSE_RUN := build/signoff/pigeon_chirp.sim.pulse/spec/pulse/$(TYPICAL)
 
 include rtl/Makefile.inc
 
-.PHONY: all pulse test install unit signoff pending trim trim-table clean
+.PHONY: all pulse test install unit signoff pending trim trim-table clean layout layout-png
 all: rtl
 
 # main job: one burst at the typical corner
-pulse:
+pulse: install layout
 	$(SIGNOFF) sim signoff/pigeon_chirp.toml pulse --corner $(TYPICAL) --samples 0
 	$(PYTHON) model/plot_pulse.py $(PULSE_RUN)/pulse.txt build/pulse.png
 
@@ -22,7 +22,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the verdict is the last line of each
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -32,19 +32,26 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: install unit rtl
+test: install unit rtl layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # trim search outside CI, one corner at a time: make trim CORNER=slow_1p08V_85C
 CORNER ?= $(TYPICAL)
-trim:
+trim: layout
 	$(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0
 	mkdir -p results/trim
 	cp build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv
 	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|monotonic_span)\w* = ' \
 	  build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt
 	$(PYTHON) model/trim_table.py
+
+# drawn core, rebuilt on every call since it takes a second
+layout:
+	$(PYTHON) layout/core.py build/layout/core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_core.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
