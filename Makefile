@@ -7,7 +7,7 @@ PULSE_RUN := build/signoff/pigeon_chirp.sim.pulse/spec/pulse/$(TYPICAL)
 
 include rtl/Makefile.inc
 
-.PHONY: all pulse test install unit signoff pending trim trim-table clean layout layout-png
+.PHONY: all pulse test install unit signoff pending trim trim-table crossings clean layout layout-png
 all: rtl
 
 # main job: one burst at the typical corner
@@ -38,13 +38,19 @@ test: install unit rtl layout
 
 # trim search outside CI, one corner at a time: make trim CORNER=slow_1p08V_85C
 CORNER ?= $(TYPICAL)
+TRIM_RUN = build/signoff/trim.$(CORNER)
 trim: layout
-	$(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0
-	mkdir -p results/trim
-	cp build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv
-	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|monotonic_span)\w* = ' \
-	  build/signoff/pigeon_chirp.sim.trim/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt
-	$(PYTHON) model/trim_table.py
+	@status=0; $(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0 --out $(TRIM_RUN) || status=$$?; \
+	mkdir -p results/trim; \
+	cp $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv; \
+	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|monotonic_span)\w* = |no point meets' \
+	  $(TRIM_RUN)/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt; \
+	$(PYTHON) model/trim_table.py || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: install layout rtl
+	results/crossings/run.sh
 
 # drawn core, rebuilt on every call since it takes a second
 layout:

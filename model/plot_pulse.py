@@ -29,11 +29,20 @@ def main():
                                              measure_pulse.resolution)
     level = 20 * np.log10(np.abs(transform) / np.abs(transform).max())
 
-    figure, (burst, spectrum) = plt.subplots(2, 1, figsize=(6, 5))
+    nodes = ["trig", "tosc", "osc", "en", "drv"]
+    figure, axes = plt.subplots(len(nodes) + 2, 1, figsize=(6, 9),
+                                gridspec_kw={"height_ratios": [1] * len(nodes) + [2, 3]})
     shown = (time >= start - 0.2e-9) & (time <= start + 1.5e-9)
+    for axis, name in zip(axes, nodes):
+        axis.plot((time[shown] - start) * 1e9, waveform[name][shown])
+        axis.set_ylabel(f"{name.upper()} (V)")
+        axis.tick_params(labelbottom=False)
+        axis.grid(True)
+
+    burst, spectrum = axes[-2], axes[-1]
     burst.plot((time[shown] - start) * 1e9, out[shown] * 1e3)
     burst.set_xlabel("time from TRIG edge (ns)")
-    burst.set_ylabel("OUT into 50 ohm (mV)")
+    burst.set_ylabel("OUT (mV)")
     burst.grid(True)
 
     band = frequency <= 15e9

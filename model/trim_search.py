@@ -18,7 +18,7 @@ from model.waveform import MeasureError, read
 
 root = Path(__file__).resolve().parent.parent
 codes = (0, 1, 2, 3)
-vctrl_step = 0.025
+vctrl_step = 0.05
 peak_target_ghz = 6.25
 peak_margin_min_ghz = 0.4
 bandwidth_min_ghz = 4.0
@@ -37,7 +37,7 @@ class SimulationError(Exception):
 
 
 def vctrl_points(vdd):
-    """VCTRL from 0 V in 25 mV steps up to the supply, which is the last point only when it lies on the grid."""
+    """VCTRL from 0 V in 50 mV steps up to the supply, which is the last point only when it lies on the grid."""
     count = math.floor(vdd / vctrl_step + 1e-6) + 1
     return [round(index * vctrl_step, 4) for index in range(count)]
 
@@ -211,18 +211,22 @@ def main():
         for peak in span:
             print(f"monotonic_span_code{code}_ghz = {peak:.4f}")
 
-    # chosen row
+    # chosen row, or the best rejected one, which the table still needs and marks
     chosen = choose(points)
-    if chosen is None:
-        best = best_rejected(points)
-        sys.exit(f"trim_search.py: no point meets the trim rules; the best, vctrl {best['vctrl']:.3f} V "
-                 f"code {best['code']}, is rejected for: {'; '.join(rejections(best))}")
+    met = chosen is not None
+    if not met:
+        chosen = best_rejected(points)
+        print(f"trim_search.py: no point meets the trim rules; the best, vctrl {chosen['vctrl']:.3f} V "
+              f"code {chosen['code']}, is rejected for: {'; '.join(rejections(chosen))}", file=sys.stderr)
+    print(f"trim_rules_met = {int(met)}")
     print(f"trim_vctrl = {chosen['vctrl']:.4f}")
     print(f"trim_code = {chosen['code']}")
     print(f"trim_tosc_ps = {chosen['tosc_width_ps']:.4f}")
     for name in chosen_figures:
-        print(f"{name} = {chosen[name]:.4f}")
-
+        if name in chosen:
+            print(f"{name} = {chosen[name]:.4f}")
+    if not met:
+        sys.exit(1)
 
 if __name__ == "__main__":
     main()

@@ -26,7 +26,8 @@ def swept(corner):
     if "trim_vctrl" not in figures or "trim_code" not in figures:
         sys.exit(f"trim_table.py: {path} has no trim_vctrl or trim_code")
     width = float(figures["trim_tosc_ps"]) if "trim_tosc_ps" in figures else None
-    return float(figures["trim_vctrl"]), int(figures["trim_code"]), width
+    met = figures.get("trim_rules_met", "1") == "1"
+    return float(figures["trim_vctrl"]), int(figures["trim_code"]), width, met
 
 
 def main():
@@ -34,8 +35,10 @@ def main():
     for index, corner in enumerate(corners):
         found = swept(corner)
         if found:
-            vctrl, code, width = found
+            vctrl, code, width, met = found
             source = f"sweep in results/trim/{corner}.csv"
+            if not met:
+                source += ", best point that misses the trim rules"
         else:
             (vctrl, code), width = first_guesses[corner], None
             source = "first guess, not swept yet"

@@ -16,7 +16,7 @@ xt1p b d1_b b1 vdd sg13_lv_pmos w=4u l=0.13u
 xd1n d1_b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd1p d1_b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xk1 b1 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u            ; holds an unused capacitor at vdd rather than floating
-xcb1 b1 vss cap_cmim w=6.6u l=6.6u                       ; about 65 fF, near 40 ps a step at typical
+xcb1 b1 vss cap_cmim w=6.6u l=6.6u                       ; about 65 fF, near 100 ps a step at typical
 xt2n b d2 b2 vss sg13_lv_nmos w=4u l=0.13u               ; twice bit one for the doubled cap
 xt2p b d2_b b2 vdd sg13_lv_pmos w=8u l=0.13u
 xd2n d2_b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -1,3 +1,4 @@
+import re
 import random
 
 import pytest
@@ -113,12 +114,12 @@ def test_no_short_pulse_gives_no_span():
     assert monotonic_span([point(drv_pulses=0)]) is None
 
 
-@pytest.mark.parametrize("vdd, count, last", [(1.2, 49, 1.2), (1.08, 44, 1.075), (1.32, 53, 1.3)])
+@pytest.mark.parametrize("vdd, count, last", [(1.2, 25, 1.2), (1.08, 22, 1.05), (1.32, 27, 1.3)])
 def test_vctrl_grid(vdd, count, last):
     points = vctrl_points(vdd)
     assert len(points) == count
     assert points[0] == 0.0
-    assert points[1] == pytest.approx(0.025)
+    assert points[1] == pytest.approx(0.05)
     assert points[-1] == pytest.approx(last)
 
 
@@ -162,12 +163,17 @@ def test_search_prints_the_chosen_row(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "monotonic" not in line)
     assert (printed["trim_vctrl"], printed["trim_code"]) == ("0.0500", "1")
     assert printed["trim_tosc_ps"] == "700.0000"
-    assert len((tmp_path / "trim_grid.csv").read_text().splitlines()) == 1 + 3 * 4
+    assert len((tmp_path / "trim_grid.csv").read_text().splitlines()) == 1 + 2 * 4
 
 
-def test_search_without_an_accepted_point_fails(tmp_path, monkeypatch):
+def test_search_without_an_accepted_point_fails(tmp_path, monkeypatch, capsys):
     def figures(vctrl, code):
         return {"peak": 6.25, "drv_pulses": 2, "psd_line_dbm_mhz": -40.0} if code == 0 else {"peak": 6.0 + vctrl, "bw10_ghz": 3.0}
 
-    with pytest.raises(SystemExit, match=r"the best, vctrl 0\.050 V code 1, is rejected for: bandwidth 3\.00"):
+    with pytest.raises(SystemExit) as stop:
         run_search(tmp_path, monkeypatch, figures)
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert re.search(r"the best, vctrl 0\.050 V code 1, is rejected for: bandwidth 3\.00", output.err)
+    printed = dict(line.split(" = ") for line in output.out.splitlines() if "monotonic" not in line)
+    assert (printed["trim_rules_met"], printed["trim_vctrl"], printed["trim_code"]) == ("0", "0.0500", "1")
