@@ -183,7 +183,7 @@ def main():
     Each code's monotonic span is printed as two values under one name, monotonic_span_code{N}_ghz, the lowest
     peak first and the highest second."""
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=8)
     arguments = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR", "PDK_ROOT"):
         if name not in os.environ:

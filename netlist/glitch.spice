@@ -23,7 +23,7 @@ xd2n d2_b d2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd2p d2_b d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xk2 b2 d2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xcb2 b2 vss cap_cmim w=9.3u l=9.3u                       ; twice bit one
-xcb0 b vss cap_cmim w=13.7u l=13.7u                      ; fixed 280 fF sets the code 0 width
+xcb0 b vss cap_cmim w=15.2u l=15.2u                      ; fixed 350 fF sets the code 0 width
 
 * nor, tosc drives the ring and buffer enables
 xn1 tosc trig_b vss vss sg13_lv_nmos w=8u l=0.13u ng=4

@@ -1,6 +1,6 @@
 .subckt ring_stage in out vr vg vdd vss
-xn out in vg vss sg13_lv_nmos w=36u l=0.13u ng=18        ; fanout near two with the buffer on osc
-xp out in vr vdd sg13_lv_pmos w=72u l=0.13u ng=36        ; twice the nmos for a mid-rail trip
+xn out in vg vss sg13_lv_nmos w=48u l=0.13u ng=24        ; fanout near two with the buffer on osc
+xp out in vr vdd sg13_lv_pmos w=96u l=0.13u ng=48        ; twice the nmos for a mid-rail trip
 .ends ring_stage
 
 .subckt ring tosc vctrl osc n2 vdd vss
@@ -13,7 +13,7 @@ xrosc2 n1 n2 vss rppd w=0.5u l=15u b=0                   ; about 8 kohm, well ab
 xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 
 * enable
-xm4 vg tosc vss vss sg13_lv_nmos w=144u l=0.13u ng=72    ; footer, twice a stage's nmos
+xm4 vg tosc vss vss sg13_lv_nmos w=192u l=0.13u ng=96    ; footer, four stages' nmos
 xm7 vg tosc vdd vdd sg13_lv_pmos w=2u l=0.13u            ; precharges the footer node, so no burst inherits the last one
 xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; holds n1 high against stage one until released
 xm8 n2 tosc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6      ; returns n2 to vdd once tosc falls, not through rosc alone
@@ -26,7 +26,7 @@ xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; drives the gate o
 xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * tuned header
-xm6 vr vgate vdd vdd sg13_lv_pmos w=216u l=0.13u ng=108  ; three stages' pmos, little drop at vctrl = 0
+xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
 xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
 xrg vctrl vgate vss rppd w=0.5u l=20u b=0                ; about 10 kohm with cg filters the gate
 xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
