@@ -5,11 +5,10 @@ pigeon-chirp burst against the trigger's edge rate and its minimum high and low 
 .param vdd = 1.2
 .param first = 3n
 
-* minimum trigger high and low times at the pin, found at slow_1p08V_85C with code 3, the longest tosc:
-* trig must stay high until trig_d ends tosc (1.7 ns), and low until node b is back at vdd,
-* so that the next tosc is within 2 ps of its full width; the two fit a 200 MHz period
-.param high_time = 2n
-.param low_time = 2n
+* minimum trigger high and low times at the pin, taken at slow_1p08V_85C with code 3, the longest tosc:
+* trig must stay high until trig_d ends tosc, and low until node b is back at vdd
+.param high_time = 2.2n
+.param low_time = 2.5n
 
 * slow edge of a microcontroller pin, 2 ns from 10 to 90 %, and its output resistance
 .param slow_ramp = 2.5n
