@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. A later reading of the plan added the cases at the end of the table, which were checked by simulation.
+The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Findings 1 to 9 come from the first review. Findings 10 to 12 come from the waveforms and trim records of the first circuit, and 13 to 17 from a second review of the revised plan, which was worked by hand and with ideal-waveform spectra. Case S1 was found while building the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 2
      - A 50 % waveform at 3.2 GHz has no line at twice the ring frequency. After the high-pass filter the peak lands near 4 GHz or 9.6 GHz.
      - high
-     - Stage two's trip point is raised (PMOS three times the NMOS) so that DRV is low for less than half of each ring period.
-     - pulse bench, h2_db and h3_db as design figures, which are printed only where DRV shows a full period in the burst (listed as open); spectral_peak
+     - Withdrawn by finding 10. The burst is one DRV pulse, and the filter's rise against that pulse's roll-off sets the peak.
+     - spectral_peak and its mismatch row
    * - 3
      - At slow_1p08V_m40C a switch in series with Rf sits at mid-rail and cannot conduct, so stage one runs open loop.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 6
      - A burst of 0.4 to 0.7 ns has a -10 dB bandwidth of only 2.1 to 3.7 GHz, so with TOSC of 300 to 600 ps no trim meets the bandwidth row.
      - high
-     - TOSC is about 150 to 270 ps over the codes at typical, and the trim search rejects settings that miss the bandwidth row.
+     - Withdrawn by finding 13. The burst is one DRV pulse whatever TOSC's width, and the trim search rejects settings with a -10 dB bandwidth under 4 GHz.
      - bandwidth_10db and burst_duration at every corner; trim search records
    * - 7
      - A 0.6 ns burst of 200 mV reads -40.4 dBm/MHz by the line formula, over the limit.
@@ -58,7 +58,47 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Crossings are counted only inside each pulse's own 10 % window, timed from its own TRIG edge and paired by nearest time. The measure fails when counts differ or a pulse is missing or under 120 mV.
      - unit tests of the crossing measure (extra tail lobe in both orders, missing burst, truncated file)
    * - 10
+     - Stage one enabled with TOSC drives s1 low at once, since OSC idles at VDD, so DRV made one pulse of 150 to 230 ps from TOSC's rise to OSC's first fall. Its first spectral null lay in band, the spectrum was flat within 1 dB from 5.5 to 8.5 GHz, and one of eight mismatch samples peaked at 8.19 GHz.
+     - high
+     - The enable block sets EN at OSC's first fall and clears it at n2's second rise, one stage ahead of OSC's second fall, and a strong pull-up on s1 then ends DRV, so DRV is high for about two stage delays and both of its edges come from ring transitions. The trim rejects points with other than one DRV pulse or a peak within 0.4 GHz of a limit.
+     - pulse bench, drv_pulses and peak_margin_ghz at every corner and mismatch sample; spectral_peak_mismatch; trim records of the peak over VCTRL
+   * - 11
+     - Inverters one and two of the glitch generator have different trip points, so a TRIG edge of a nanosecond or more moved the first circuit's spectral peak by more than 1 GHz.
+     - high
+     - The block trigger_input squares TRIG before the glitch generator.
+     - trigger bench, peak_shift_ghz and vpp_change_pct of a 2 ns TRIG edge against a 100 ps one
+   * - 12
+     - TOSC ends as soon as TRIG falls, so a trigger shorter than TOSC cuts the burst, and no minimum trigger width was stated.
+     - medium
+     - TRIG's minimum high time is 2.2 ns and its minimum low time 2.5 ns, stated in the ports table and found at slow_1p08V_85C with code 3, where TOSC is longest.
+     - trigger bench at the minimum high and low times
+   * - 13
+     - VCTRL holds the ring stage delay while the glitch's inverters are not tuned, so at ss and 85 C every code ended TOSC after OSC's second rise (a second pulse) and at ff only code 3 reached the stop window.
+     - high
+     - EN ends the pulse whatever TOSC's width. TOSC needs only a lower bound of one stage delay after EN clears, the codes span 540 to 1100 ps at typical (bank bench), and the trim rejects a smaller margin.
+     - pulse bench, tosc_margin_ps against stage_delay_ps; trim records
+   * - 14
+     - A 5.6 GHz peak needs a 117 ps pulse, which at typical the same VCTRL makes 154 to 172 ps, so the peak cannot be monotonic over the whole VCTRL range.
+     - medium
+     - The trim records the peak over VCTRL at each code and the span over which it moves monotonically while DRV is under 115 ps, and searches the whole range by its rejection rules.
+     - trim records at four corners (monotonic_span_code0_ghz to monotonic_span_code3_ghz)
+   * - 15
+     - The late enable was no port of the buffer, so the stability bench could not enable stage one and found no loop gain.
+     - medium
+     - EN reaches the buffer on its port en, which the stability bench holds high through 1 kohm. OSC comes from ring_stage instances on a replica header.
+     - buffer_stability at every corner
+   * - 16
+     - A trapezoid fitted to DRV's edges gives 381 mV at OUT against 491 mV for the true waveform, 22 % low, because the filter loads DRV into overshoot.
+     - medium
+     - The pulse model takes DRV's sampled waveform from the filter-loaded buffer at the corner.
+     - model_agreement, with the pulse model (not built yet, listed as pending)
+   * - 17
+     - trim.spice held only VCTRL and a code, so core_pulse could apply only one TOSC width, which gives a second pulse at ff or cuts the pulse at ss.
+     - medium
+     - The trim search records each row's TOSC width as measured on the glitch at that corner, and core_pulse uses it. EN makes the core's single pulse independent of that width above its lower bound.
+     - core_spectral_peak at every corner
+   * - S1
      - In idle n1, n2 and n3 all sit at VDD. When TOSC rises with M5 released at once, the three stages fall together to mid-rail, where at the slow, cold corner neither device conducts, so the ring may never start while the filter still rings and the pulse rows pass.
      - high
-     - M5 is released through two inverters after TOSC, so n2 falls and OSC recovers while n1 is held, and the ring starts from one edge. With M5 released at once the ring stalled at slow_1p08V_m40C (OUT 6.2 mV), and with the delayed release it swung rail to rail. The pulse bench counts OSC's full edges while TOSC is high, and the trim search records how far VCTRL moves OSC's first fall. At the typical trim row the count is 0, because the enabling pulse ends before the ring's first edge reaches OSC, so this case is still open (see Design failures).
-     - pulse bench, ring_edges at every corner; trim search records (ring_edges, tuning_ps)
+     - M5 is released through two inverters after TOSC, so n2 falls and OSC recovers while n1 is held, and the ring starts from one edge. With M5 released at once the ring stalled at slow_1p08V_m40C (OUT 6.2 mV), and with the delayed release it swung rail to rail. Since the rebuild of finding 10 the ring makes at least two full periods inside TOSC at every trim row, because the enable block needs OSC's second fall.
+     - pulse bench, stage_delay_ps (from OSC's first two falls) and drv_pulses at every corner and mismatch sample

@@ -70,7 +70,9 @@ Ring gives no full edge inside the enabling pulse
 
 The pulse bench counts the full-swing edges of OSC while TOSC is high (ring_edges, a fall under 15 % of VDD or a rise over 85 %). At the typical trim row (VCTRL 0.6 V, code 0) it reads 0. The ring starts from its defined edge, but TOSC ends before that edge has travelled round to OSC, so the burst is shaped by the enabling of the buffer and by the ring's first transitions on n1 and n2 rather than by a ring cycle. This is still open.
 
-What was tried, each as a trim search at typical: requiring at least one full edge at OSC (every point that has one peaks between 8.0 and 10.2 GHz, because DRV then runs from the buffer's enable to OSC's first fall, some 150 ps); a fixed capacitor of 150 fF and of 200 fF on node B for longer enabling pulses (peaks of 7.6 GHz and above); and a 2 um M6f for a slower ring at high VCTRL (peaks of 8.1 GHz and above, and no full edge above 0.6 V). The ring's first fall at OSC comes 300 to 360 ps after the trigger over the whole VCTRL range, which the M5 release, three stage delays and the loading of OSC by buffer stage one set. A ring fast enough to place one or more cycles inside a 150 to 300 ps enabling pulse, or a burst built on the ring's fundamental, is a change of the architecture and is left for the work that closes the corners.
+This was closed by the rebuild described under "Burst timed by the enable, not by the ring" below, in which the buffer is enabled only between the ring's first and second falls.
+
+What was tried before, each as a trim search at typical: requiring at least one full edge at OSC (every point that has one peaks between 8.0 and 10.2 GHz, because DRV then runs from the buffer's enable to OSC's first fall, some 150 ps); a fixed capacitor of 150 fF and of 200 fF on node B for longer enabling pulses (peaks of 7.6 GHz and above); and a 2 um M6f for a slower ring at high VCTRL (peaks of 8.1 GHz and above, and no full edge above 0.6 V). The ring's first fall at OSC comes 300 to 360 ps after the trigger over the whole VCTRL range, which the M5 release, three stage delays and the loading of OSC by buffer stage one set. A ring fast enough to place one or more cycles inside a 150 to 300 ps enabling pulse, or a burst built on the ring's fundamental, is a change of the architecture and is left for the work that closes the corners.
 
 Trim searched at the wrong supply
 ---------------------------------
@@ -85,4 +87,64 @@ At fast_1p32V_m40C the first pulse after idle and the steady pulse were alike to
 Spectral peak moves with mismatch at typical
 --------------------------------------------
 
-At the typical trim row the burst's spectrum is flat within 0.92 dB from about 5.5 to 8.5 GHz (trim search, typical), so one of eight mismatch samples put the peak at 8.19 GHz, outside the row (CI run, spectral_peak_mismatch, sample 8). No setting of VCTRL and code at typical holds its highest point inside 5.5 to 7.0 GHz by 1 dB or more over the rest of the band (trim search, typical), and lowering the filter corner to 5.5 or 5.0 GHz gave no more than 0.82 dB (trim searches on a copy of the circuit). The flat top comes from a burst that is shaped by edges rather than by ring cycles, as in the open case above, and is left for the work that closes the corners and mismatch.
+At the typical trim row the burst's spectrum is flat within 0.92 dB from about 5.5 to 8.5 GHz (trim search, typical), so one of eight mismatch samples put the peak at 8.19 GHz, outside the row (CI run, spectral_peak_mismatch, sample 8). No setting of VCTRL and code at typical holds its highest point inside 5.5 to 7.0 GHz by 1 dB or more over the rest of the band (trim search, typical), and lowering the filter corner to 5.5 or 5.0 GHz gave no more than 0.82 dB (trim searches on a copy of the circuit). The flat top came from a burst that was shaped by the buffer's enable rather than by the ring, as in the case above. After the rebuild the eight samples at typical peak between 6.12 and 6.43 GHz (pulse bench with eight mismatch samples, schematic core, typical trim row of the first search on the rebuilt circuit).
+
+Burst timed by the enable, not by the ring
+------------------------------------------
+
+With the buffer's stage one enabled by TOSC, s1 fell as soon as TOSC rose, because OSC idles at VDD, so DRV made one pulse of 150 to 230 ps from TOSC's rise to OSC's first fall, whose first spectral null lay in band. The enable block now sets EN at OSC's first fall and clears it one ring stage ahead of OSC's second fall, and stage one is gated by EN on a port of its own. A trigger input stage squares TRIG before the glitch generator, and the enabling pulse was lengthened so that it outlasts EN at every corner (see "Power over the limit with long enabling pulses" for its final widths).
+
+Enable set too late
+-------------------
+
+The first enable block set EN through an inverter, a latch, a second inverter, a NAND and a driver. EN reached mid-supply 190 ps after OSC's first fall at typical, by which time OSC had risen again, and s1 dipped only to 0.72 V (pulse bench, typical). The inverter in this kit has an FO4 delay of 55 ps at typical (a four-stage chain of 1 um to 64 um inverters, 55 ps falling and 56 ps rising), so five gates take longer than the three ring stage delays that OSC stays low. EN is now driven by one inverter from the latch node a_n, which OSC pulls down through a single inverter and a three-device stack, and EN reaches mid-supply about 60 ps after OSC's first fall at typical.
+
+Enable cleared too late
+-----------------------
+
+Clearing EN at OSC's second fall left it high into OSC's next rise: at typical EN fell 80 to 100 ps after the fall while OSC rose again 80 ps after it, and s1 made a second dip that put a second pulse on DRV (pulse bench, typical). The latches that end EN now take the ring's node n2, which moves one stage ahead of OSC, so EN clears near OSC's second fall. At slow_1p08V_85C with VCTRL at 0 V the first version of that latch, with 4 um devices in its set stack, brought its output only to 0.8 V and b_n only down to 0.5 V, and EN stayed high until the next rise of n2 (pulse bench, VCTRL overridden). The set stacks are now 12 um and 8 um wide.
+
+Buffer could not follow the ring
+--------------------------------
+
+With stage one at 24 um by 48 um and stage two at 160 um by 100 um, s1 dipped only to 0.62 V inside OSC's high time and DRV reached 30 mV (pulse bench, typical). Stage two's gates present about 2 fF per um, so stage one worked into a fanout near five while OSC stayed high for about 130 ps. The ring stages were raised to 36 um by 72 um, later 48 um by 96 um, and stage one to 48 um by 48 um, so each stage drives a fanout near two.
+
+DRV too narrow at the fast corner
+---------------------------------
+
+At fast_1p32V_m40C the ring must be starved hard to slow it, and its virtual supply VR then sags, so OSC's high level stayed near 0.8 V while stage one's PMOS sits on VDD. With stage one's PMOS twice its NMOS, that PMOS stayed half on and DRV was 54 ps wide at a ring stage delay of 41 ps, against 88 ps at typical for the same delay (pulse bench, VCTRL overridden). Stage one's NMOS is now as wide as its PMOS, which lowers its trip point below OSC's starved high level.
+
+Amplitude spread over the corners
+---------------------------------
+
+With stage two driving the filter directly, OUT reached 800 mV at fast_1p32V_m40C with a line-formula PSD of -39.8 dBm/MHz, while at slow_1p08V_m40C DRV did not reach mid-supply (pulse bench, VCTRL overridden at both corners). The filter is a Butterworth section for a 50 ohm source, and stage two alone is about 15 to 45 ohm over the corners. A 26 ohm rppd in series at the filter's input completes the source resistance, which halves the spread, keeps the filter's own shape and lets a stronger stage two drive DRV past mid-supply. At fast_1p32V_m40C the peak-to-peak output then fell to about 260 mV at 6.3 GHz with -48 dBm/MHz (pulse bench, VCTRL 0.9 V, code 3).
+
+OSC above VDD after the burst
+-----------------------------
+
+When TOSC falls, M5 pulls n1 to VDD within about 40 ps, and that edge couples through the ring stages' gate-drain capacitance onto OSC and n2, which were held only through the 8 kohm Rosc or a half-on PMOS. n2 reached 1.375 V at typical with code 2 and stayed more than 20 mV above VDD for 790 ps, and OSC and n2 took 3 to 7 ns to return within 20 mV of VDD after a burst that ended with OSC low, so OSC was still 73 to 89 mV low at the next 200 MHz trigger (pulse and trigger benches run for 20 to 30 ns at each corner). The overshoot itself is harmless, but the slow recovery is not. A 12 um PMOS on each of n2 and OSC, gated by TOSC, now returns them to VDD within 0.33 ns of TOSC's fall at every trim row, the worst overshoot is 97 mV for 88 ps, and nothing is left at the next trigger (same runs on a copy of the ring). A 4 um pair also returned the nodes, but left 133 mV of overshoot on n2 at slow_1p08V_85C.
+
+Enable block carried the last burst
+-----------------------------------
+
+The inner nodes of the enable's set stack floated between bursts, at 0.06 V after the operating point and 0.45 V after a burst, so the first EN after idle set later than the next one. At slow_1p08V_85C two bursts 6 ns apart peaked at 6.60 and 7.52 GHz (trigger bench). A 0.5 um NMOS now holds the stack's lowest node at VSS while TOSC is low, and a 0.5 um PMOS holds latch c's stack node at VDD.
+
+Stage one's loop nearly lost its gain at the fast corner
+--------------------------------------------------------
+
+With Rf of about 10 kohm, the loop gain of stage one at fast_1p32V_m40C was 0.24 dB at low frequency, so the unity-gain crossing nearly vanished (stability bench). OSC is driven by a ring stage of a few hundred ohm, so only a small share of s1 returns through Rf. Rf was halved to about 5 kohm, which gives 5.1 dB of low-frequency loop gain and a phase margin of 117 degrees there (stability bench, fast_1p32V_m40C).
+
+Trip point of stage two against the corners
+-------------------------------------------
+
+Stage two's trip point moves DRV's width the same way at every corner, while the corners need opposite moves. With the PMOS ten times the NMOS (trip high), DRV's fall at slow_1p08V_85C was slow and DRV was 160 to 200 ps wide at the fastest ring, so the peak lay near 4.7 GHz or jumped to 9 GHz (pulse bench, schematic core, VCTRL overridden). With the NMOS at 100 um against a 160 um PMOS (trip low), DRV was too narrow at fast_1p32V_m40C, whose lowest peak was 7.24 GHz, and the slow corners peaked at 5.5 GHz at best (same runs). The plan's mechanism resolved it: DRV now ends two stage delays after it begins, because EN clears at n2's second rise and a 32 um pull-up on s1 ends the pulse there, and stage two's trip sits near a third of VDD (50 um NMOS, 180 um PMOS). The spectral peak then reaches 5.8 to 6.0 GHz at the slow corners with VCTRL at 0 V and 6.57 GHz at the fast corner with VCTRL at 0.95 V and code 3 (same runs). The ring stages were widened to 48 um by 96 um, which made the slow corners' fastest ring about 6 % faster.
+
+Enable latches lost to their keepers
+------------------------------------
+
+On the extracted core at slow_1p08V_85C, latch c rose to 1.0 V and then sagged to 0.5 V when b_n began to fall, because b_n's edge coupled back through the gate of its 8 um stack device onto c, which only a 0.5 um keeper held. b_n then stalled at 0.5 V, EN stayed high until the next rise of n2, and DRV made a runt and then a second, full pulse (trim search on the extracted core, VCTRL 0 V, code 1). The keepers were raised to 1 um and the set stacks to 12 um and 24 um. The first try then lost the burst entirely at two codes, because a 1 um reset device could no longer win against a 1 um NMOS keeper after the operating point (pulse bench, slow_1p08V_85C, code 1, and fast_1p32V_m40C, code 2). The reset devices are now 2 um to 4 um and the NMOS keepers 0.5 um.
+
+Power over the limit with long enabling pulses
+----------------------------------------------
+
+With the wider ring the ring runs for the whole enabling pulse, and the typical trim row of the time (code 3, 1070 ps) drew 1.38 mW at 100 MHz against the 1.2 mW limit (power bench, typical, schematic core). Code 0 was cut to about 540 ps at typical, which draws 0.89 mW (same bench at code 0). The fast corner's slowest usable ring needs a longer pulse than that, so the bank steps were raised to about 190 ps at typical and 120 ps at the fast corner, where code 3 then lasts 715 ps (bank bench, typical and fast_1p32V_m40C, schematic core). The plan's widths of 650 to 950 ps at typical became 540 to 1100 ps, and TRIG's minimum high time grew to 2.2 ns, because code 3 lasts 1.87 ns at slow_1p08V_85C (bank and trigger benches).
