@@ -46,8 +46,8 @@ LEFT = 0.3
 STAGE_IN, STAGE_OUT = 6.0, 12.0           # gate and drain links inside a ring stage
 VG_RISER = 20.5                            # footer node down to the precharge device
 TOSC_RUN = 14.5                            # tosc on M5 under the ring, clear of the loop tracks
-PULLUP_X = 60.8                            # osc and n2 pull-ups, first in the enable's pmos row
-ENABLE_X = 68.95
+PULLUP_X = 79.2                            # osc and n2 pull-ups, first in the enable's pmos row
+ENABLE_X = 87.35
 
 
 def dbu(value):
@@ -257,8 +257,8 @@ def rail(sheet, tap, y, x1, x2):
 
 def ring_stage(layout):
     sizes = {
-        'xn': (36, 18),     # w um, fingers
-        'xp': (72, 36),
+        'xn': (48, 24),     # w um, fingers
+        'xp': (96, 48),
     }
     cell = layout.create_cell('ring_stage')
     sheet = Sheet(layout, cell)
@@ -267,6 +267,7 @@ def ring_stage(layout):
     n = Mos(sheet, 'nmos', sizes['xn'], (p.x1 - n_width) / 2, C_BOTTOM + sizes['xn'][0] / sizes['xn'][1], True)
     p.to_rail(VR_BUS[0])
     n.to_rail(VG_BUS[1])
+    n.extend_bar(STAGE_IN)
 
     # gate and drain links across the channel
     sheet.box('m1', STAGE_IN - 0.13, n.bar_y, STAGE_IN + 0.13, p.bar_y)
@@ -276,7 +277,7 @@ def ring_stage(layout):
 
 def ring(sheet, c1, c2):
     sizes = {
-        'xm4': (144, 72),
+        'xm4': (192, 96),
         'xm7': (2, 1),
         'xm5': (48, 24),
         'xd1n': (1, 1),
@@ -285,7 +286,7 @@ def ring(sheet, c1, c2):
         'xd2p': (12, 6),
         'xm8': (12, 6),
         'xm9': (12, 6),
-        'xm6': (216, 108),
+        'xm6': (288, 144),
         'xm6f': (6, 3),
         'xrosc2': (0.5, 15),    # w, l um
         'xrosc3': (0.5, 15),
@@ -305,27 +306,27 @@ def ring(sheet, c1, c2):
         sheet.square('via2', x + STAGE_OUT, c1.y[loop[k + 1]], VIA)
     for net in loop[:3]:
         c1.reach(net, origins[0] + STAGE_IN, origins[2] + STAGE_OUT)
-    sheet.box('m1', 0.6, VR_BUS[0], 58.8, VR_BUS[1])
-    sheet.box('m1', 0.6, VG_BUS[0], 54.2, VG_BUS[1])
+    sheet.box('m1', 0.6, VR_BUS[0], 77.2, VR_BUS[1])
+    sheet.box('m1', 0.6, VG_BUS[0], 71.0, VG_BUS[1])
 
     # header on vr, with its gate on vgate and its cap
     vctrl_end, vgate_end = resistor(sheet, sizes['xrg'], 0.72, 11.0)
     gate_x = vgate_end[0]
     header = Mos(sheet, 'pmos', sizes['xm6'], 0.6, A_GATE, False)
     header.to_rail(VDD_HIGH)
-    for x in range(2, 56, 4):
+    for x in range(2, 74, 4):
         if abs(x - gate_x) > 1.0:
             header.extend_strap(x)
             sheet.vertical('m2', x, header.strap_y, sum(VR_BUS) / 2)
             sheet.square('via1', x, sum(VR_BUS) / 2, VIA)
-    keeper = Mos(sheet, 'pmos', sizes['xm6f'], 56.8, A_GATE, False)
+    keeper = Mos(sheet, 'pmos', sizes['xm6f'], 75.2, A_GATE, False)
     keeper.to_rail(VDD_HIGH)
     sheet.vertical('m2', keeper.strap_strips[0], keeper.strap_y, sum(VR_BUS) / 2)
     sheet.square('via1', keeper.strap_strips[0], sum(VR_BUS) / 2, VIA)
-    keeper.extend_bar(59.8)
-    sheet.stack(59.8, keeper.bar_y, 1, 4)
-    sheet.vertical('m4', 59.8, keeper.bar_y, VSS + RAIL / 2)
-    sheet.stack(59.8, VSS + RAIL / 2, 1, 4)
+    keeper.extend_bar(78.2)
+    sheet.stack(78.2, keeper.bar_y, 1, 4)
+    sheet.vertical('m4', 78.2, keeper.bar_y, VSS + RAIL / 2)
+    sheet.stack(78.2, VSS + RAIL / 2, 1, 4)
 
     # vgate: header gate, rg and the cap's bottom plate on one M4 riser
     sheet.stack(gate_x, vgate_end[1], 1, 4)
@@ -350,7 +351,7 @@ def ring(sheet, c1, c2):
     # footer on vg, gate on tosc
     footer = Mos(sheet, 'nmos', sizes['xm4'], 1.0, D_GATE, True)
     footer.to_rail(VSS + RAIL)
-    for x in [2.5 + 4 * k for k in range(9)]:
+    for x in [2.5 + 4 * k for k in range(12)]:
         if abs(x - VG_RISER) > 1.0:
             footer.extend_strap(x)
             sheet.vertical('m2', x, footer.strap_y, sum(VG_BUS) / 2)
@@ -361,7 +362,7 @@ def ring(sheet, c1, c2):
     sheet.square('via4', 0.8, TOSC_RUN, VIA)
 
     # rosc2 and rosc3, alike, one um apart, into the channel
-    for name, (x, y), (left, right) in (('xrosc2', (39.9, 14.2), ('n1', 'n2')), ('xrosc3', (40.9, 15.7), ('n2', 'osc'))):
+    for name, (x, y), (left, right) in (('xrosc2', (51.9, 14.2), ('n1', 'n2')), ('xrosc3', (52.9, 15.7), ('n2', 'osc'))):
         ends = resistor(sheet, sizes[name], x, y)
         for (ex, ey), net in zip(ends, (left, right)):
             c1.riser(net, ex, ey)
@@ -398,7 +399,7 @@ def ring(sheet, c1, c2):
     c2.drain('tosc_b', fast_n, 24.5)
     c2.gate('tosc_b', slow_n, 25.5)
     c2.drain('tosc_late', slow_n, 26.5)
-    link(c1, c2, 'osc', 7.5)
+    link(c1, c2, 'osc', 65.0)
     link(c1, c2, 'n1', 9.5)
     c2.riser('tosc', 17.5, TOSC_RUN, low=4)
     sheet.square('via4', 17.5, TOSC_RUN, VIA)
@@ -411,49 +412,56 @@ def buffer(sheet, c2):
         'xs1p': (48, 24),
         'xs1f': (48, 24),
         'xs1k': (1, 1),
-        'xs1u': (4, 2),
-        'xs2n': (20, 10),
-        'xs2p': (200, 100),
+        'xs1u': (32, 16),
+        'xs2n': (50, 25),
+        'xs2p': (180, 90),
         'xrf': (0.5, 10),
     }
-    keep = Mos(sheet, 'pmos', sizes['xs1k'], 21.7, F_GATE, True)
-    hold = Mos(sheet, 'pmos', sizes['xs1u'], 23.3, F_GATE, True)
-    first_p = Mos(sheet, 'pmos', sizes['xs1p'], 25.4, F_GATE, True)
-    second_p = Mos(sheet, 'pmos', sizes['xs2p'], first_p.x1 + 0.7, F_GATE, True)
-    foot = Mos(sheet, 'nmos', sizes['xs1f'], 27.8, E_GATE, False)
-    first_n = Mos(sheet, 'nmos', sizes['xs1n'], foot.x1 + 1.06, E_GATE, False)
-    second_n = Mos(sheet, 'nmos', sizes['xs2n'], first_n.x1 + 0.7, E_GATE, False)
-    for dev in (keep, hold, first_p, second_p):
+    # rows, stage one under the ring's last stage where osc comes down
+    first_p = Mos(sheet, 'pmos', sizes['xs1p'], 60.8, F_GATE, True)
+    hold = Mos(sheet, 'pmos', sizes['xs1u'], first_p.x1 + 0.7, F_GATE, True)
+    keep = Mos(sheet, 'pmos', sizes['xs1k'], hold.x1 + 0.7, F_GATE, True)
+    second_p = Mos(sheet, 'pmos', sizes['xs2p'], keep.x1 + 0.7, F_GATE, True)
+    first_n = Mos(sheet, 'nmos', sizes['xs1n'], 61.6, E_GATE, False)
+    foot = Mos(sheet, 'nmos', sizes['xs1f'], first_n.x1 + 1.06, E_GATE, False)
+    second_n = Mos(sheet, 'nmos', sizes['xs2n'], foot.x1 + 0.7, E_GATE, False)
+    for dev in (first_p, hold, keep, second_p):
         dev.to_rail(VDD_LOW + RAIL)
     for dev in (foot, second_n):
         dev.to_rail(VSS)
     join_gap(sheet, foot, first_n)
 
-    c2.gate('en', keep, 22.0)
-    c2.drain('vb', keep, 23.0)
-    c2.gate('en', hold, 24.0)
-    c2.drain('s1', hold, 25.0)
-    for x in (26.0, 31.0, 36.0):
+    # stage one, few drops so osc and s1 keep short tracks
+    for x in (61.6, 67.6):
         c2.gate('osc', first_p, x)
-    for x in (27.0, 33.0, 37.0):
+    for x in (62.6, 68.6):
         c2.drain('s1', first_p, x)
-    for x in (40.0, 50.0, 62.0, 74.0, 86.0):
-        c2.gate('s1', second_p, x)
-    for x in (42.0, 54.0, 66.0, 78.0, 88.0):
-        c2.drain('drv', second_p, x)
-    for x in (28.5, 36.5):
-        c2.gate('en', foot, x)
-    c2.drain('vb', foot, 30.5)
-    for x in (42.5, 50.5):
+    for x in (64.6, 70.6):
         c2.gate('osc', first_n, x)
-    for x in (45.5, 52.5):
+    for x in (66.6, 72.6):
         c2.drain('s1', first_n, x)
-    c2.gate('s1', second_n, 55.5)
-    for x in (57.5, 59.5):
+
+    # en devices, under the enable's link
+    c2.gate('en', hold, hold.x0 + 0.6)
+    c2.drain('s1', hold, hold.x0 + 1.6)
+    c2.gate('en', keep, keep.x0 + 0.4)
+    c2.drain('vb', keep, keep.x1 + 0.5)
+    for x in (foot.x0 + 1.1, foot.x0 + 9.1):
+        c2.gate('en', foot, x)
+    c2.drain('vb', foot, foot.x0 + 5.1)
+
+    # stage two
+    for x in (second_p.x0 + 0.9, second_p.x0 + 6.9):
+        c2.gate('s1', second_p, x)
+    for x in (second_p.x0 + 2.9 + 12 * k for k in range(4)):
+        c2.drain('drv', second_p, x)
+    c2.drain('drv', second_p, second_p.x1 - 1.2)
+    c2.gate('s1', second_n, second_n.x0 + 1.1)
+    for x in (second_n.x0 + 3.1, second_n.x0 + 9.1, second_n.x1 - 1.0):
         c2.drain('drv', second_n, x)
 
-    # feedback resistor from s1 to osc
-    osc_end, s1_end = resistor(sheet, sizes['xrf'], 1.94, 9.5)
+    # feedback resistor from s1 to osc, beside stage one
+    s1_end, osc_end = resistor(sheet, sizes['xrf'], 49.5, 9.5)
     for (x, y), net in ((osc_end, 'osc'), (s1_end, 's1')):
         sheet.square('via1', x, y, VIA)
         c2.drop(net, x, y)
@@ -462,16 +470,16 @@ def buffer(sheet, c2):
 
 def enable(sheet, c1, c2):
     sizes = {
-        'xin': (4, 2), 'xip': (8, 4),
+        'xin': (6, 3), 'xip': (12, 6),
         'xtn': (0.5, 1), 'xtp': (1, 1),
-        'xar': (2, 1), 'xac': (16, 8),
-        'xas1': (12, 6), 'xas2': (12, 6), 'xas3': (12, 6),
-        'xakn': (0.3, 1), 'xakp': (0.3, 1),
-        'xen': (8, 4), 'xep': (16, 8),
-        'xcr': (1, 1), 'xcs1': (12, 6), 'xcs2': (12, 6),
-        'xcn': (0.5, 1), 'xcp': (1, 1), 'xckn': (0.5, 1), 'xckp': (0.5, 1),
-        'xbr': (1, 1), 'xbs1': (8, 4), 'xbs2': (8, 4),
-        'xbn': (0.5, 1), 'xbp': (1, 1), 'xbkn': (0.3, 1), 'xbkp': (0.3, 1),
+        'xar': (4, 2), 'xac': (16, 8),
+        'xas1': (24, 12), 'xas2': (24, 12), 'xas3': (24, 12),
+        'xakn': (0.5, 1), 'xakp': (1, 1),
+        'xen': (16, 8), 'xep': (32, 16),
+        'xcr': (2, 1), 'xcs1': (12, 6), 'xcs2': (12, 6),
+        'xcn': (2, 1), 'xcp': (4, 2), 'xckn': (0.5, 1), 'xckp': (1, 1),
+        'xbr': (4, 2), 'xbs1': (12, 6), 'xbs2': (12, 6),
+        'xbn': (1, 1), 'xbp': (2, 1), 'xbkn': (0.5, 1), 'xbkp': (1, 1),
         'xah': (0.5, 1), 'xch': (0.5, 1),
     }
     # (device, gate net, strap net, joined to the previous device's strap)
@@ -506,9 +514,9 @@ def enable(sheet, c1, c2):
             previous = dev
             x = dev.x1 + gap
         ends.append(x)
-    link(c1, c2, 'en', 59.0)
-    c1.riser('tosc', 60.3, TOSC_RUN, low=4)
-    sheet.square('via4', 60.3, TOSC_RUN, VIA)
+    link(c1, c2, 'en', 77.4)
+    c1.riser('tosc', 78.7, TOSC_RUN, low=4)
+    sheet.square('via4', 78.7, TOSC_RUN, VIA)
     return max(ends)
 
 
@@ -526,7 +534,7 @@ def core():
     })
     c2 = Channel(sheet, C2_BASE, {
         'drv': 0, 'n1': 0, 'tosc': 0,
-        'tosc_late': 1, 'osc': 2, 's1': 3, 'en': 4,
+        'tosc_late': 1, 'osc': 2, 'en': 2, 's1': 4,
         'tosc_b': 5, 'vb': 6, 'vg': 6,
     })
 
@@ -538,8 +546,8 @@ def core():
     rail(sheet, 'ptap1', VSS, LEFT, right)
     rail(sheet, 'ntap1', VDD_HIGH, LEFT, right)
     sheet.box('nwell', LEFT, VDD_LOW - 0.3, right, F_GATE + 0.35)
-    sheet.box('nwell', LEFT, B_GATE - 0.35, 59.4, VDD_HIGH + RAIL + 0.3)
-    sheet.box('nwell', 59.4, A_GATE - 0.35, right, VDD_HIGH + RAIL + 0.3)
+    sheet.box('nwell', LEFT, B_GATE - 0.35, 77.8, VDD_HIGH + RAIL + 0.3)
+    sheet.box('nwell', 77.8, A_GATE - 0.35, right, VDD_HIGH + RAIL + 0.3)
     for y in (VDD_LOW + RAIL / 2, VDD_HIGH + RAIL / 2):
         for dx in (-0.3, 0.3):
             sheet.stack(right - 0.6 + dx, y, 1, 4)
@@ -548,7 +556,7 @@ def core():
     sheet.label('m1', 'vss', LEFT + 0.3, VSS + RAIL / 2)
 
     # tosc and drv ports at the edges
-    sheet.horizontal('m5', TOSC_RUN, LEFT + 0.2, 60.3)
+    sheet.horizontal('m5', TOSC_RUN, LEFT + 0.2, 78.7)
     sheet.label('m5', 'tosc', LEFT + 0.2, TOSC_RUN)
     c2.reach('drv', right - 0.2)
     sheet.label('m3', 'drv', right - 0.2, c2.y['drv'])
