@@ -20,6 +20,9 @@ root = Path(__file__).resolve().parent.parent
 codes = (0, 1, 2, 3)
 vctrl_step = 0.05
 peak_target_ghz = 6.25
+
+# peaks this close count as equal, so the smallest code, the shortest tosc, wins among them
+peak_step_ghz = 0.05
 peak_margin_min_ghz = 0.4
 bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
@@ -136,10 +139,17 @@ def distance(point):
     return abs(point["peak_ghz"] - peak_target_ghz) if "peak_ghz" in point else math.inf
 
 
+def closeness(point):
+    """Distance from 6.25 GHz in whole steps of 50 MHz."""
+    return math.floor(round(distance(point) / peak_step_ghz, 9)) if math.isfinite(distance(point)) else math.inf
+
+
 def choose(points):
-    """The accepted point nearest 6.25 GHz, then the smallest code and the lowest VCTRL; None if none is accepted."""
+    """The accepted point nearest 6.25 GHz in 50 MHz steps, then the smallest code, then the nearest and the lowest
+    VCTRL; None if none is accepted."""
     accepted = [point for point in points if not rejections(point)]
-    return min(accepted, key=lambda point: (distance(point), point["code"], point["vctrl"]), default=None)
+    return min(accepted, key=lambda point: (closeness(point), point["code"], distance(point), point["vctrl"]),
+               default=None)
 
 
 def best_rejected(points):

@@ -52,12 +52,23 @@ def test_every_reason_is_given():
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_nearest_accepted_point_is_chosen(reverse):
-    points = [point(vctrl=0.4, code=0, peak=6.30), point(vctrl=0.6, code=2, peak=6.22),
+    points = [point(vctrl=0.4, code=0, peak=6.32), point(vctrl=0.6, code=2, peak=6.22),
               point(vctrl=0.5, code=1, peak=6.25, drv_pulses=2)]
     if reverse:
         points.reverse()
     chosen = choose(points)
     assert (chosen["vctrl"], chosen["code"]) == (0.6, 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_peaks_within_one_step_count_as_equal(reverse):
+    # 6.27 and 6.29 GHz lie in the same 50 MHz step from 6.25 GHz, 6.30 GHz in the next
+    points = [point(vctrl=0.5, code=3, peak=6.27), point(vctrl=0.5, code=0, peak=6.29),
+              point(vctrl=0.45, code=0, peak=6.30)]
+    if reverse:
+        points.reverse()
+    chosen = choose(points)
+    assert (chosen["vctrl"], chosen["code"]) == (0.5, 0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
