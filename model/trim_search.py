@@ -26,6 +26,7 @@ peak_step_ghz = 0.05
 peak_margin_min_ghz = 0.4
 bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
+amplitude_min_mv = 120
 monotonic_width_ps = 115
 run_timeout_s = 600
 
@@ -131,6 +132,7 @@ def rejections(point):
         (point["bw10_ghz"] < bandwidth_min_ghz, f"bandwidth {point['bw10_ghz']:.2f} GHz under {bandwidth_min_ghz}"),
         (point["psd_line_dbm_mhz"] > psd_max_dbm,
          f"line psd {point['psd_line_dbm_mhz']:.2f} dBm/MHz above {psd_max_dbm}"),
+        (point["vpp_mv"] < amplitude_min_mv, f"peak-to-peak {point['vpp_mv']:.1f} mV under {amplitude_min_mv}"),
     ]
     return [reason for failed, reason in checks if failed]
 

@@ -23,6 +23,7 @@ def point(vctrl=0.5, code=1, peak=6.3, **figures):
     ({"peak": 6.61}, "peak 6.610 GHz within 0.4 GHz of a limit"),
     ({"bw10_ghz": 3.99}, "bandwidth 3.99 GHz under 4.0"),
     ({"psd_line_dbm_mhz": -43.2}, "line psd -43.20 dBm/MHz above -43.3"),
+    ({"vpp_mv": 119.9}, "peak-to-peak 119.9 mV under 120"),
 ])
 def test_each_rule_rejects(figures, reason):
     assert rejections(point(**figures)) == [reason]
@@ -35,6 +36,7 @@ def test_each_rule_rejects(figures, reason):
     {"peak": 6.59},
     {"bw10_ghz": 4.0},
     {"psd_line_dbm_mhz": -43.3},
+    {"vpp_mv": 120.0},
 ])
 def test_points_on_the_limits_are_accepted(figures):
     assert rejections(point(**figures)) == []
