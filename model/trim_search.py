@@ -99,11 +99,15 @@ def simulate(vctrl, code, startup):
         raise SimulationError(f"ngspice ran over {run_timeout_s} s at vctrl {vctrl:.3f} code {code} in {folder}")
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small", log):
-        raise SimulationError(f"ngspice failed at vctrl {vctrl:.3f} code {code}, see {folder / 'run.log'}")
+    point = {"vctrl": vctrl, "code": code}
+    error = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|Timestep too small.*", log)
+    if done.returncode or error:
+        # a point where ngspice stops, at an operating point that does not converge for example,
+        # is recorded and rejected, so one such point does not end the whole search
+        reason = error.group(0).strip() if error else f"exit code {done.returncode}"
+        return {**point, "failure": f"ngspice failed ({reason}), see {folder / 'run.log'}"}
 
     # figures of the point
-    point = {"vctrl": vctrl, "code": code}
     try:
         with np.errstate(all="ignore"):
             waveform = read(folder / "pulse.txt", measure_pulse.columns)
@@ -212,6 +216,8 @@ def main():
     finally:
         pool.shutdown(cancel_futures=True)
     write_grid(points, Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv")
+    if all("failure" in point and point["failure"].startswith("ngspice failed") for point in points):
+        sys.exit("trim_search.py: ngspice failed at every point of the grid")
 
     # monotonic span of each code
     for code in codes:

@@ -1,5 +1,6 @@
-import re
 import random
+import re
+import subprocess
 
 import pytest
 
@@ -190,3 +191,29 @@ def test_search_without_an_accepted_point_fails(tmp_path, monkeypatch, capsys):
     assert re.search(r"the best, vctrl 0\.050 V code 1, is rejected for: bandwidth 3\.00", output.err)
     printed = dict(line.split(" = ") for line in output.out.splitlines() if "monotonic" not in line)
     assert (printed["trim_rules_met"], printed["trim_vctrl"], printed["trim_code"]) == ("0", "0.0500", "1")
+
+
+def test_a_point_where_ngspice_stops_is_rejected(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.setenv(name, str(tmp_path))
+    stopped = subprocess.CompletedProcess([], 0, stdout="Error: The operating point could not be simulated\n", stderr="")
+    monkeypatch.setattr(trim_search.subprocess, "run", lambda *arguments, **options: stopped)
+    failed = trim_search.simulate(0.05, 3, "set num_threads=1\n")
+    assert (failed["vctrl"], failed["code"]) == (0.05, 3)
+    assert "operating point" in failed["failure"]
+    assert rejections(failed) == [f"measure failed: {failed['failure']}"]
+
+
+def test_search_where_ngspice_stops_everywhere_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.05")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setattr("sys.argv", ["trim_search.py"])
+    monkeypatch.setattr(trim_search, "simulate",
+                        lambda vctrl, code, startup: {"vctrl": vctrl, "code": code, "failure": "ngspice failed (Error)"})
+    with pytest.raises(SystemExit, match="ngspice failed at every point"):
+        trim_search.main()
