@@ -148,3 +148,13 @@ Power over the limit with long enabling pulses
 ----------------------------------------------
 
 With the wider ring the ring runs for the whole enabling pulse, and the typical trim row of the time (code 3, 1070 ps) drew 1.38 mW at 100 MHz against the 1.2 mW limit (power bench, typical, schematic core). Code 0 was cut to about 540 ps at typical, which draws 0.89 mW (same bench at code 0). The fast corner's slowest usable ring needs a longer pulse than that, so the bank steps were raised to about 190 ps at typical and 120 ps at the fast corner, where code 3 then lasts 715 ps (bank bench, typical and fast_1p32V_m40C, schematic core). The plan's widths of 650 to 950 ps at typical became 540 to 1100 ps, and TRIG's minimum high time grew to 2.2 ns, because code 3 lasts 1.87 ns at slow_1p08V_85C (bank and trigger benches).
+
+Slow corners out of reach on the extracted core
+-----------------------------------------------
+
+On the schematic with the last circuit the slow corners reached a spectral peak of 5.8 to 6.0 GHz with VCTRL at 0 V (pulse bench, schematic core, VCTRL overridden). The drawn core puts 56 to 66 fF of wiring on each of the ring's loop nodes, most of it inside the kit's own device drawings of the 48 um by 96 um stages (a stage alone extracts to about 21 fF on its drain and 14 fF on its gate), and this slows the ring by about 10 %. At slow_1p08V_85C the ring's stage delay then cannot fall below 46 ps, DRV stays 80 ps wide or more, and the peak in the region where DRV makes one clean pulse reaches 5.23 GHz at most (trim search on the extracted core, before the amplitude rule was added). Below VCTRL 0.2 V the ring is fast enough, but EN then clears after OSC's next rise, and DRV makes a merged pulse of 150 to 180 ps whose peak lies near 8 GHz. Three designs were tried for these corners, each described above: stage two's trip point high, low, and the two-stage-delay pulse with the wider ring. The spectral peak at the slow corners stays open in the pending list with its best figure.
+
+Operating point failed in the trim search
+-----------------------------------------
+
+At slow_1p08V_m40C with code 3 and VCTRL at 0.05 V, ngspice found no operating point on the extracted core and its transient fallback stopped on a step too small at the bond wire's node (trim search). The search used to end at the first such point. It now records the point as rejected, with ngspice's message, and goes on, and it fails only when every point of the grid stops this way.
