@@ -7,7 +7,7 @@ PULSE_RUN := build/signoff/pigeon_chirp.sim.pulse/spec/pulse/$(TYPICAL)
 
 include rtl/Makefile.inc
 
-.PHONY: all pulse test install unit signoff pending trim trim-table crossings clean layout layout-png
+.PHONY: all pulse test install unit signoff pending trim rechoose crossings clean layout layout-png
 all: rtl
 
 # main job: one burst at the typical corner
@@ -47,6 +47,11 @@ trim: layout
 	  $(TRIM_RUN)/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt; \
 	$(PYTHON) model/trim_table.py || status=1; \
 	exit $$status
+
+# choose a corner's row again from its recorded grid after a change of the trim rules, simulating nothing
+rechoose:
+	@$(PYTHON) model/trim_search.py --grid results/trim/$(CORNER).csv > results/trim/$(CORNER).txt 2>&1 || true
+	$(PYTHON) model/trim_table.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: install layout rtl

@@ -21,7 +21,7 @@ codes = (0, 1, 2, 3)
 vctrl_step = 0.05
 peak_target_ghz = 6.25
 
-# peaks this close count as equal, so the smallest code, the shortest tosc, wins among them
+# peaks this much farther from 6.25 GHz than the nearest count as equal, so the shortest tosc wins among them
 peak_step_ghz = 0.05
 peak_margin_min_ghz = 0.4
 bandwidth_min_ghz = 4.0
@@ -145,17 +145,15 @@ def distance(point):
     return abs(point["peak_ghz"] - peak_target_ghz) if "peak_ghz" in point else math.inf
 
 
-def closeness(point):
-    """Distance from 6.25 GHz in whole steps of 50 MHz."""
-    return math.floor(round(distance(point) / peak_step_ghz, 9)) if math.isfinite(distance(point)) else math.inf
-
-
 def choose(points):
-    """The accepted point nearest 6.25 GHz in 50 MHz steps, then the smallest code, then the nearest and the lowest
-    VCTRL; None if none is accepted."""
+    """The accepted point nearest 6.25 GHz, except that a smaller code wins when its peak lies within 50 MHz of
+    that distance; then the nearest and the lowest VCTRL. None if no point is accepted."""
     accepted = [point for point in points if not rejections(point)]
-    return min(accepted, key=lambda point: (closeness(point), point["code"], distance(point), point["vctrl"]),
-               default=None)
+    if not accepted:
+        return None
+    nearest = min(distance(point) for point in accepted)
+    equals = [point for point in accepted if distance(point) <= nearest + peak_step_ghz]
+    return min(equals, key=lambda point: (point["code"], distance(point), point["vctrl"]))
 
 
 def best_rejected(points):
@@ -200,7 +198,11 @@ def main():
     peak first and the highest second."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--grid", type=Path, help="choose again from a recorded trim_grid.csv, simulating nothing")
     arguments = parser.parse_args()
+    if arguments.grid:
+        report(read_grid(arguments.grid))
+        return
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SPICE_USERINIT_DIR", "PDK_ROOT"):
         if name not in os.environ:
             sys.exit(f"trim_search.py: {name} is not set; run it as a command bench")
@@ -218,7 +220,28 @@ def main():
     write_grid(points, Path(os.environ["SIGNOFF_DIR"]) / "trim_grid.csv")
     if all("failure" in point and point["failure"].startswith("ngspice failed") for point in points):
         sys.exit("trim_search.py: ngspice failed at every point of the grid")
+    report(points)
 
+
+def read_grid(path):
+    """The points of a recorded grid, with every figure as a number and a measure failure as its text."""
+    if not path.is_file():
+        sys.exit(f"trim_search.py: no grid at {path}")
+    points = []
+    with open(path, newline="") as table:
+        for row in csv.DictReader(table):
+            point = {"vctrl": float(row["vctrl"]), "code": int(row["code"])}
+            if row.get("failure"):
+                point["failure"] = row["failure"]
+            else:
+                point.update({name: float(row[name]) for name in fields[2:-2] if row.get(name) not in (None, "")})
+            points.append(point)
+    if not points:
+        sys.exit(f"trim_search.py: {path} holds no point")
+    return points
+
+
+def report(points):
     # monotonic span of each code
     for code in codes:
         span = monotonic_span([point for point in points if point["code"] == code])

@@ -7,25 +7,16 @@ root = Path(__file__).resolve().parent.parent
 # trim rows in the order of the corners' trim index
 corners = ["typ_1p20V_27C", "slow_1p08V_85C", "slow_1p08V_m40C", "fast_1p32V_m40C"]
 
-# rows with no sweep on record yet
-first_guesses = {
-    "slow_1p08V_85C": (0.0, 3),
-    "slow_1p08V_m40C": (0.0, 3),
-    "fast_1p32V_m40C": (0.45, 3),
-}
-
-# the design's TOSC width of each code at typical, for a row whose record holds no measured width
-design_widths_ps = {0: 650, 1: 750, 2: 850, 3: 950}
-
 
 def swept(corner):
     path = root / "results" / "trim" / f"{corner}.txt"
     if not path.is_file():
-        return None
+        sys.exit(f"trim_table.py: {path} is missing; run make trim CORNER={corner}")
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
-    if "trim_vctrl" not in figures or "trim_code" not in figures:
-        sys.exit(f"trim_table.py: {path} has no trim_vctrl or trim_code")
-    width = float(figures["trim_tosc_ps"]) if "trim_tosc_ps" in figures else None
+    for name in ("trim_vctrl", "trim_code", "trim_tosc_ps"):
+        if name not in figures:
+            sys.exit(f"trim_table.py: {path} has no {name}")
+    width = float(figures["trim_tosc_ps"])
     met = figures.get("trim_rules_met", "1") == "1"
     return float(figures["trim_vctrl"]), int(figures["trim_code"]), width, met
 
@@ -33,18 +24,10 @@ def swept(corner):
 def main():
     rows = []
     for index, corner in enumerate(corners):
-        found = swept(corner)
-        if found:
-            vctrl, code, width, met = found
-            source = f"sweep in results/trim/{corner}.csv"
-            if not met:
-                source += ", best point that misses the trim rules"
-        else:
-            (vctrl, code), width = first_guesses[corner], None
-            source = "first guess, not swept yet"
-        if width is None:
-            width = design_widths_ps[code]
-            source += ", tosc_width not measured but the design's typical width of the code"
+        vctrl, code, width, met = swept(corner)
+        source = f"sweep in results/trim/{corner}.csv"
+        if not met:
+            source += ", best point that misses the trim rules"
         rows.append((index, corner, vctrl, code, f"{width:.1f}p", source))
 
     def chain(column):

@@ -55,7 +55,7 @@ def test_every_reason_is_given():
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_nearest_accepted_point_is_chosen(reverse):
-    points = [point(vctrl=0.4, code=0, peak=6.32), point(vctrl=0.6, code=2, peak=6.22),
+    points = [point(vctrl=0.4, code=0, peak=6.35), point(vctrl=0.6, code=2, peak=6.22),
               point(vctrl=0.5, code=1, peak=6.25, drv_pulses=2)]
     if reverse:
         points.reverse()
@@ -65,7 +65,7 @@ def test_nearest_accepted_point_is_chosen(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_peaks_within_one_step_count_as_equal(reverse):
-    # 6.27 and 6.29 GHz lie in the same 50 MHz step from 6.25 GHz, 6.30 GHz in the next
+    # 6.29 and 6.30 GHz lie within 50 MHz of the nearest distance, that of 6.27 GHz, so code 0 wins
     points = [point(vctrl=0.5, code=3, peak=6.27), point(vctrl=0.5, code=0, peak=6.29),
               point(vctrl=0.45, code=0, peak=6.30)]
     if reverse:
