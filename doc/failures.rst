@@ -97,7 +97,7 @@ With the buffer's stage one enabled by TOSC, s1 fell as soon as TOSC rose, becau
 Enable set too late
 -------------------
 
-The first enable block set EN through an inverter, a latch, a second inverter, a NAND and a driver. EN reached mid-supply 190 ps after OSC's first fall at typical, by which time OSC had risen again, and s1 dipped only to 0.72 V (pulse bench, typical). The inverter in this kit has an FO4 delay of 55 ps at typical (a four-stage chain of 1 um to 64 um inverters, 55 ps falling and 56 ps rising), so five gates take longer than the three ring stage delays that OSC stays low. EN is now driven by one inverter from the latch node a_n, which OSC pulls down through a single inverter and a three-device stack, and EN reaches mid-supply about 60 ps after OSC's first fall at typical.
+The first enable block set EN through an inverter, a latch, a second inverter, a NAND and a driver. EN reached mid-supply 190 ps after OSC's first fall at typical, by which time OSC had risen again, and s1 dipped only to 0.72 V (pulse bench, typical). The inverter in this kit has an FO4 delay of 55 ps at typical (a four-stage chain of 1 um to 64 um inverters, 55 ps falling and 56 ps rising), so five gates take longer than the three ring stage delays that OSC stays low. EN is now driven by one inverter from the latch node a_n, which OSC pulls down through a single inverter and a three-device stack. On the extracted core at the typical trim row EN still reaches mid-supply 102 ps after OSC's first fall, only 7 ps before OSC rises again, and it falls 143 ps after n2's second rise, 3 ps before OSC's third rise (trim search, typical, VCTRL 0.5 V, code 1). One DRV pulse results, from 3.797 to 3.884 ns, but the enable's timing margin on the drawn core is a few ps and stays open.
 
 Enable cleared too late
 -----------------------

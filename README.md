@@ -1,67 +1,91 @@
 # pigeon-chirp
 
-pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for ranging tags. Every rising edge on TRIG gives one sub-nanosecond burst into 50 ohm, centred in the 3.1 to 10.6 GHz band and kept under the FCC indoor level. It is a gated ring oscillator carried from the 0.18 um generator of "Ultra Low-Power Low-Complexity Tunable 3–10 GHz IR-UWB Pulse Generator" (L. Nagy et al., sections 3 and 4): a glitch generator makes an enabling pulse TOSC whose width the bank bits D2 D1 set, a switched three-stage ring runs while TOSC is high, a two-stage buffer squares its swing, and a third-order high-pass LC filter near 6.5 GHz shapes the burst. VCTRL tunes the ring. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
+pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for ranging tags. Every rising edge on TRIG gives one sub-nanosecond burst into 50 ohm, centred in the 3.1 to 10.6 GHz band and kept under the FCC indoor level. It is a gated ring oscillator carried from the 0.18 um generator of "Ultra Low-Power Low-Complexity Tunable 3–10 GHz IR-UWB Pulse Generator" (L. Nagy et al., sections 3 and 4).
+
+A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A third-order high-pass LC filter near 6.5 GHz, behind a 26 ohm source termination, shapes that pulse into the burst at OUT. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
 
 ```
-               D2 D1                  VCTRL
-                 |                      |
- TRIG ----> [ glitch ] ---TOSC---> [  ring  ] ---OSC---> [ buffer ] ---DRV---> [ filter ] ---> OUT
-                                   |<------------------ core ------------------>|   C1, L, C2
+                              D2 D1                 VCTRL
+                                |                     |
+ TRIG --> [ trigger_input ] --> [ glitch ] --TOSC--+--> [ ring ] --OSC--+--> [ buffer ] --DRV--> [ filter ] --> OUT
+                                                   |       | n2         |         ^             Rs, C1, L, C2
+                                                   +---> [ enable ] <---+         |
+                                                             +-------- EN --------+
+                                                   |<------------- core, drawn ------------>|
  VDD, VSS --- [ decap ]
  clk, data ---> [ ook_sequencer ] ---> TRIG   (optional front end)
 ```
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pigeon_chirp.toml` as CI runs it, at the corner named in each column with that corner's trim row. They are transistor-level simulations of the schematic with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
+The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 244797c), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core, and the same figures come out of the trim searches, which simulate the extracted core.
 
-| Row | Limit | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
-|---|---|---|---|---|---|
-| Spectral peak (GHz) | 5.5 to 7.0 | 6.25 | 6.29 | 6.44 | 6.40 |
-| -10 dB bandwidth (GHz) | 3.0 or more | 8.68 | 3.93 | 6.17 | 4.68 |
-| Peak-to-peak into 50 ohm (mV) | 120 or more | 231 | 126 | 146 | 445 |
-| Burst duration (ns) | 1.0 or less | 0.440 | 0.518 | 0.744 | 0.381 |
-| Average power at 100 MHz (mW) | 1.2 or less | 0.336 | | | |
-| Idle current (uA) | 30 or less | | | | 1.51 at 85 C |
-| First pulse after 2 us idle, amplitude error (%) | 10 or less | 0.09 | 0.03 | 0.02 | 0.02 |
-| First pulse after 2 us idle, crossing error (ps) | 15 or less | 0.10 | 0.15 | 0.17 | 0.11 |
-| Smallest rise of TOSC width over the codes (ps) | 1 or more | 37.0 | 58.5 | 55.3 | 24.7 |
-| Buffer stage-one phase margin (deg) | 45 or more | 105 | 115 | 117 | 112 |
-| Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 | 0 |
+| Row | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
+|---|---|---|---|---|
+| Spectral peak (GHz) | 6.36 | 5.26 | 7.34 | 6.49 |
+| -10 dB bandwidth (GHz) | 7.05 | 10.4 | 4.91 | 6.2 |
+| Peak-to-peak into 50 ohm (mV) | 265 | 151 | 135 | 335 |
+| Burst duration (ns) | 0.267 | 0.318 | 0.41 | 0.265 |
+| Average power at 100 MHz (mW) | 1.11 |  |  |  |
+| Idle current (uA) |  |  |  | 1.9 |
+| First pulse after 2 us idle, amplitude error (%) | 0.91 | 0.0473 | 4.15 | 2.12 |
+| First pulse after 2 us idle, crossing error (ps) | 2.66 | 2.49 | 22.2 | 18.1 |
+| Smallest rise of TOSC width over the codes (ps) | 187 | 304 | 280 | 120 |
+| Buffer stage-one phase margin (deg) | 115 | 106 | 93.7 | 135 |
+| Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 |
 
-Over eight mismatch samples at typical (same run), the peak-to-peak output lies between 218 and 238 mV and the -10 dB bandwidth between 6.78 and 9.42 GHz, both met. The spectral peak lies between 6.10 and 8.19 GHz, so one sample misses its row. The burst's spectrum is flat within about 1 dB from 5.5 to 8.5 GHz, and the ring's first full edge comes after the enabling pulse ends, so the burst is shaped by edges rather than by ring cycles. Both are open, and the design failures document describes them. The line-formula PSD of a single pulse at 100 MHz reads -43.1 dBm/MHz at worst (fast_1p32V_m40C), a design figure. The PSD row itself needs the pulse model, which is not built yet.
+Over eight mismatch samples at typical (same run), the spectral peak lies between 6.33 and 6.42 GHz, the -10 dB bandwidth between 6.96 and 7.16 GHz and the peak-to-peak output between 264 and 266 mV, all met. The slow corners miss the spectral peak row (5.26 GHz at slow_1p08V_85C and 7.34 GHz at slow_1p08V_m40C), and the crossing error after idle misses its row at slow_1p08V_m40C and fast_1p32V_m40C. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 7.08, 3.96, 7.38 and 6.49 GHz over the four corners, so only the fast corner meets core_spectral_peak.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their best figure and cause.
+The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py:
 
+| Corner | VCTRL (V) | Code | TOSC width (ps) | Trim rules |
+|---|---|---|---|---|
+| typ_1p20V_27C | 0.50 | 1 | 727 | met |
+| slow_1p08V_85C | 0.25 | 2 | 1553 | missed, best rejected point (peak 5.26 GHz) |
+| slow_1p08V_m40C | 0.40 | 3 | 1819 | missed, best rejected point (peak 7.34 GHz) |
+| fast_1p32V_m40C | 0.90 | 3 | 697 | met |
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make pulse` | Runs the pulse bench at the typical corner, prints its figures and writes build/pulse.png (the burst and its spectrum) |
-| `make test` | Installs the Python packages, runs the unit tests, builds the sequencer for d_cosim, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
-
-`make trim CORNER=name` runs the trim search at one corner outside CI, records it under results/trim/ and rewrites benches/trim.spice.
+| `make pulse` | Installs the Python packages, draws the core, runs the pulse bench at the typical corner on the extracted core, prints its figures and writes build/pulse.png (TRIG, TOSC, OSC, EN, DRV, the burst and its spectrum) |
+| `make test` | Installs the Python packages, runs the unit tests, builds the sequencer for d_cosim, draws the core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | Draws the core into build/layout/core.gds with layout/core.py |
+| `make layout-png` | Remakes doc/core_layout.png from the drawn core with layout/plot_core.py |
+| `make trim CORNER=name` | Runs the trim search at one corner outside CI, records it under results/trim/ and rewrites benches/trim.spice |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges outside CI and records them under results/crossings/ |
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| trig | input | Trigger, one burst for each rising edge, up to 200 MHz |
+| trig | input | Trigger, one burst for each rising edge, up to 200 MHz. TRIG must stay high for at least 2.2 ns and low for at least 2.5 ns, and its edges may take up to 2 ns |
 | d1, d2 | input | Bank code (D2 is the MSB), sets the TOSC width |
 | vctrl | input | Ring tuning voltage, 0 V (fastest) to VDD |
 | out | output | Burst into 50 ohm, AC coupled |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+The minimum TRIG times hold at every code and corner. They were found at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns), and the trigger bench shows them at each corner's trim row.
+
 The sequencer ook_sequencer has the ports clk, rst_n (asynchronous, low-active), load, data[7:0], trig and busy. A load while busy is low captures the byte, which then goes out MSB first, one bit per clk period, as one trig pulse for each 1.
+
+## Layout
+
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um, over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring, of which 56 to 66 fF sit on each of the ring's loop nodes, most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+
+![core layout](doc/core_layout.png)
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT | Every bench |
+| KLayout's Python module (klayout, requirements.txt) with the kit's PCell library | Drawing the core |
 | Icarus Verilog 13 | The sequencer, run inside ngspice through d_cosim |
 | Python 3.11 with numpy, matplotlib and pytest (requirements.txt) | Measures, trim search, plots, unit tests |
-| signoff | The project's sign-off. It runs the benches over corners and mismatch and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
+| signoff | The project's sign-off. It runs the benches over corners and mismatch, judges the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 
 ## Layout of the repository
 
@@ -70,8 +94,9 @@ The sequencer ook_sequencer has the ports clk, rst_n (asynchronous, low-active),
 | netlist/ | One block a file, hand-written SPICE |
 | benches/ | ngspice decks, the bench harness and the trim table |
 | rtl/ | The sequencer |
-| model/ | Pulse and crossing measures, trim search |
-| tests/ | Unit tests of the measures |
-| signoff/ | Configuration, the locked limits copy and the pending list |
-| doc/ | Design review and design failures |
-| results/ | Recorded trim searches |
+| layout/ | The core's drawing script and its plot |
+| model/ | Pulse, crossing and trigger measures, trim search |
+| tests/ | Unit tests of the measures and the trim search, and the planted faults (faults/) |
+| signoff/ | Configurations, the locked limits copies and the pending list |
+| doc/ | Design review, design failures and the layout plot |
+| results/ | Recorded trim searches and crossing runs |
