@@ -73,7 +73,7 @@ The sequencer ook_sequencer has the ports clk, rst_n (asynchronous, low-active),
 
 ## Layout
 
-layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um, over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring, of which 56 to 66 fF sit on each of the ring's loop nodes, most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring in the CI run, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
 
 ![core layout](doc/core_layout.png)
 
