@@ -43,7 +43,7 @@ trim: layout
 	@status=0; $(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0 --out $(TRIM_RUN) || status=$$?; \
 	mkdir -p results/trim; \
 	cp $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv; \
-	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|monotonic_span)\w* = |no point meets' \
+	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|en_margin|monotonic_span)\w* = |no point meets' \
 	  $(TRIM_RUN)/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt; \
 	$(PYTHON) model/trim_table.py || status=1; \
 	exit $$status

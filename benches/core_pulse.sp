@@ -25,7 +25,7 @@ cpad out 0 100f
 rload out 0 50
 
 .tran 2p 8n
-.save v(out) v(tosc_drive) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en)
+.save v(out) v(tosc_drive) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en) v(xcore.n2)
 
 .control
 run
@@ -38,6 +38,7 @@ let vddi = v(vdd)
 let tosc = v(tosc)
 let osc = v(xcore.osc)
 let en = v(xcore.en)
-wrdata pulse.txt out trig drv vddi tosc osc en
+let n2 = v(xcore.n2)
+wrdata pulse.txt out trig drv vddi tosc osc en n2
 .endc
 .end

@@ -158,3 +158,20 @@ Operating point failed in the trim search
 -----------------------------------------
 
 At slow_1p08V_m40C with code 3 and VCTRL at 0.05 V, ngspice found no operating point on the extracted core and its transient fallback stopped on a step too small at the bond wire's node (trim search). The search used to end at the first such point. It now records the point as rejected, with ngspice's message, and goes on, and it fails only when every point of the grid stops this way.
+
+Enable edges a few picoseconds from OSC's
+-----------------------------------------
+
+With stage one on OSC, EN has to rise inside OSC's first low phase and fall inside its second, each a window of three stage delays that opens at the OSC fall which triggers it. The enable's set path (OSC's inverter, the three-device stack on a_n, the EN driver) takes 104 ps and its clear path from n2's rise 144 ps, both about three stage delays of 34 ps, so on the extracted core at typical EN rises 7 ps before OSC's rise and falls 3 ps before OSC's next rise (pulse bench, typ_1p20V_27C). In the core_pulse bench, whose TOSC comes from a kit buffer, OSC's first low phase lasts 97 ps instead of 109 ps, EN rises 7 ps after OSC's rise, DRV is cut to 58 ps and the core alone peaks at 7.08 GHz against 6.36 GHz in the whole circuit with the same trim row (core_pulse and pulse benches, typical, extracted core). The plan's budgets of a set delay under 3 td and a clear delay under 2 td are not met on the extracted core. The pulse bench now prints en_margin_ps, the distance of EN's edges from OSC's: 3.0 ps at typ_1p20V_27C, -50.5 ps at slow_1p08V_85C, 28.9 ps at slow_1p08V_m40C and 70.1 ps at fast_1p32V_m40C (pulse bench at each trim row, extracted core).
+
+Stage one on n2 was tried, since n2 leads OSC by one stage delay: the DRV pulse became n2's second high phase of the burst, and the same enable then set and cleared about a stage delay inside n2's low phases. Rf had to drop to about 1.6 kohm, because n2 also drives stage three, whose Rosc3 appears at n2 divided by that stage's gain; with about 5 kohm the stability bench found -2.5 dB of loop gain and no unity-gain crossing at typical, and with 1.6 kohm 1.4 to 11.9 dB over the corners. The trim search on the extracted core then chose VCTRL 0.3 V and code 1 at typical, 6.00 GHz with EN's edges 11 ps or more inside n2's low phases. At fast_1p32V_m40C, though, DRV was only 58 to 74 ps wide wherever EN's edges lay inside n2's low phases, and a ring slow enough to widen it put EN's set inside n2's first high phase, so no point met the trim rules and the best peaked at 7.50 GHz, above the spectral_peak row (trim searches at typ_1p20V_27C and fast_1p32V_m40C, extracted core). A slower inverter on OSC (3 um and 6 um) made latch c miss n2's low phase at typical, so EN cleared one ring period late and DRV made two pulses (core_pulse bench, typical, extracted core). Putting that inverter on the ring's virtual supply moved EN's set later where the ring is starved, 4 ps inside n2's low phases at the fast corner with VCTRL 0.9 V against -20 ps before, but left only 2.6 ps at typical with VCTRL 0.3 V (core_pulse bench, schematic core). Stage one stays on OSC, and the enable's margin stays open in the pending list.
+
+A two-stage-delay gate for the slow corners
+-------------------------------------------
+
+A fourth design for the slow corners gated stage one with the ring's n1, which is low for the first two of n2's three high stage delays: an inverter on n1 drove a PMOS pull-up on s1, so DRV ended as n1 rose. On the schematic core at slow_1p08V_85C, with an inverter of 20 um and 40 um and a 128 um pull-up, DRV was 42 to 88 ps wide over VCTRL from 0 to 0.4 V and the peak reached 5.90 GHz at most; at slow_1p08V_m40C it reached 5.47 GHz. DRV's edges at those corners are slow enough that a narrower pulse raises the peak very little. At the fast corner the same gate made DRV so short that the peak stayed above 7.49 GHz unless the ring was starved, and a starved ring put EN's edges inside n2's high phases (core_pulse bench, schematic core, VCTRL set by hand). The same gate on the plan's arrangement, stage one on OSC with an inverter on n2, lost the slow corners at the enable: at slow_1p08V_85C EN rose 146 ps after OSC's first fall, 7 ps after OSC's rise, so DRV stayed under mid-supply (same bench). Neither was kept, and the spectral peak at the slow corners stays open in the pending list.
+
+VCTRL's gate node drifts in a train
+-----------------------------------
+
+The first burst after 2 us of idle crossed zero 22.2 ps away from a steady 200 MHz burst at slow_1p08V_m40C and 18.1 ps at fast_1p32V_m40C, against the 15 ps of wakeup_timing (CI run). In the wakeup bench at slow_1p08V_m40C, rerun with the ring's inner nodes saved, VR returned to 1.080 V before every trigger, but vgate, the gate of the header M6 behind its 10 kohm rppd and 100 fF cap to VDD, dipped from 0.400 V to about 0.341 V in each burst, as VR fell to 0.92 V through M6's gate-drain capacitance, and drew charge from VCTRL's 10 kohm source meanwhile. It climbed to 0.4148 V over the eight bursts of the train, while VCTRL's pin rose to 0.4070 V; after the idle gap both were back at 0.400 V. The train's bursts, on a header that conducts less, crossed zero 16.6 to 22.2 ps later than the first burst after idle, and their peak-to-peak fell from 135.0 to 129.6 mV. Two sizes of the gate cap were tried on a copy of the extracted netlist. With 300 fF the error fell only to 19.6 ps. With 1 pF the drift fell to 4.3 mV, but vgate no longer dipped during the burst, the ring ran weaker, and the steady burst's peak-to-peak fell to 116.9 mV, under the amplitude row, so the measure refused it (wakeup bench, slow_1p08V_m40C, extracted core with the cap edited). A third try went at the length of the dip instead: the ring ran on until TOSC fell, 1.8 ns at slow_1p08V_m40C with code 3, so the footer was put in series with two parallel 192 um NMOS on the enable's b_n and on EN, to stop the ring once EN clears. The ring then slowed as b_n fell before EN did, EN's fall moved into OSC's high phase (en_margin_ps -88 ps at typical, -128 ps at slow_1p08V_m40C) and DRV made two pulses at the slow and fast corners (pulse bench at each trim row, extracted netlist edited by hand), so the wakeup bench was not run on it. The cap stays at 100 fF, the ring runs for the whole of TOSC, and the row stays open in the pending list.

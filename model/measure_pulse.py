@@ -52,7 +52,8 @@ def pulse_figures(waveform, start):
 
 
 def drv_figures(waveform, supply):
-    """DRV pulses at mid-supply that start within TOSC or the 200 ps after it, and EN's fall against TOSC's."""
+    """DRV pulses at mid-supply that start within TOSC or the 200 ps after it, EN's fall against TOSC's,
+    and EN's edges against OSC's."""
     time = waveform.time
     tosc_rise, tosc_fall = enable_window(time, waveform["tosc"], supply)
     pulses = [pulse for pulse in level_pulses(time, waveform["drv"], supply / 2, hysteresis * supply)
@@ -69,12 +70,33 @@ def drv_figures(waveform, supply):
         raise MeasureError(f"osc falls {len(falls)} times while tosc is high, so the ring has no period")
 
     figures = [("drv_pulses", len(pulses)), ("tosc_margin_ps", (tosc_fall - enables[0][1]) * 1e12),
-               ("stage_delay_ps", (falls[1] - falls[0]) / 6 * 1e12)]
+               ("stage_delay_ps", (falls[1] - falls[0]) / 6 * 1e12),
+               ("en_margin_ps", enable_margin(time, waveform["osc"], enables[0], supply) * 1e12)]
     if pulses:
         figures.append(("drv_width_ps", (pulses[0][1] - pulses[0][0]) * 1e12))
     else:
         print("note: drv makes no pulse through mid-supply, so drv_width_ps is not given", file=sys.stderr)
     return figures
+
+
+def enable_margin(time, osc, enable, supply):
+    """Stage one passes OSC's high phases while EN is high, so each EN edge must lie in a low phase of OSC.
+    The margin is the smallest distance of EN's rise and fall from the OSC edges around them, negative for
+    an EN edge that comes while OSC is high."""
+    lows = level_pulses(time, supply - osc, supply / 2, hysteresis * supply)
+    if not lows:
+        raise MeasureError("osc never falls through mid-supply")
+    margins = []
+    for edge in enable:
+        around = [low for low in lows if low[0] <= edge <= low[1]]
+        if around:
+            margins.append(min(edge - around[0][0], around[0][1] - edge))
+            continue
+        # an edge while osc is high: how far it lies from the low phases either side
+        ends = [low[1] for low in lows if low[1] < edge]
+        starts = [low[0] for low in lows if low[0] > edge]
+        margins.append(-min(([edge - ends[-1]] if ends else []) + ([starts[0] - edge] if starts else [])))
+    return min(margins)
 
 
 def peak_margin(peak):

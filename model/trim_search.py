@@ -28,12 +28,12 @@ bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
 amplitude_min_mv = 120
 monotonic_width_ps = 115
-run_timeout_s = 600
 
 fields = ["vctrl", "code", "peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
-          "drv_pulses", "drv_width_ps", "tosc_width_ps", "tosc_margin_ps", "stage_delay_ps", "rejected", "failure"]
+          "drv_pulses", "drv_width_ps", "tosc_width_ps", "tosc_margin_ps", "stage_delay_ps", "en_margin_ps", "rejected",
+          "failure"]
 chosen_figures = ["peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
-                  "drv_pulses", "drv_width_ps", "tosc_margin_ps", "stage_delay_ps"]
+                  "drv_pulses", "drv_width_ps", "tosc_margin_ps", "stage_delay_ps", "en_margin_ps"]
 
 
 class SimulationError(Exception):
@@ -92,11 +92,9 @@ def simulate(vctrl, code, startup):
     (folder / ".spiceinit").write_text(startup)
     (folder / "pulse.sp").write_text(deck(vctrl, code))
 
-    try:
-        done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=run_timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran over {run_timeout_s} s at vctrl {vctrl:.3f} code {code} in {folder}")
+    # no clock limit per run: each run ends when ngspice finishes or stops, and the time limit that the
+    # configuration gives the trim bench bounds the whole search
+    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     point = {"vctrl": vctrl, "code": code}

@@ -17,7 +17,8 @@ def time_grid(start, stop, step, corners=(), seed=1):
     steps = step * generator.uniform(0.5, 1.5, int(2 * (stop - start) / step) + 2)
     time = start + np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time < stop]
-    return np.union1d(np.append(time, stop), np.asarray(corners, dtype=float))
+    # corners computed two ways for one instant would print alike and look like a step back in time
+    return np.union1d(np.append(time, stop), np.round(np.asarray(corners, dtype=float), 15))
 
 
 def trig_wave(time, edges, widths, rise=trig_rise):
@@ -75,7 +76,8 @@ def pulses_corners(pulses, rise):
 # one burst, each pulse as (start, width) timed at mid-supply
 trig_pulses = [(1.0e-9, 2.0e-9)]
 tosc_pulses = [(1.05e-9, 0.7e-9)]
-en_pulses = [(1.35e-9, 0.17e-9)]
+# en rises 60 ps into osc's first low phase and falls 20 ps into its second
+en_pulses = [(1.26e-9, 0.26e-9)]
 drv_pulses = [(1.38e-9, 100e-12)]
 ring_start, ring_period = 1.2e-9, 300e-12
 

@@ -17,12 +17,14 @@ def figures_of(tmp_path, columns=measure_pulse.columns, **record):
 def test_known_figures(tmp_path):
     figures = figures_of(tmp_path)
 
-    # tosc falls at 1.75 ns, en at 1.52 ns; osc falls every 300 ps; drv is high for 100 ps
+    # tosc falls at 1.75 ns, en at 1.52 ns; osc falls every 300 ps; drv is high for 100 ps;
+    # en's fall lies 20 ps into osc's second low phase
     assert figures["drv_pulses"] == 1
     assert figures["drv_width_ps"] == pytest.approx(100.0, abs=0.01)
     assert figures["tosc_margin_ps"] == pytest.approx(230.0, abs=0.01)
     assert figures["stage_delay_ps"] == pytest.approx(50.0, abs=0.01)
     assert figures["peak_margin_ghz"] == pytest.approx(0.75, abs=0.01)
+    assert figures["en_margin_ps"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_stage_delay_follows_the_ring_period(tmp_path):
@@ -33,6 +35,30 @@ def test_stage_delay_follows_the_ring_period(tmp_path):
 def test_en_falling_after_tosc_gives_a_negative_margin(tmp_path):
     figures = figures_of(tmp_path, en=[(1.35e-9, 0.5e-9)])
     assert figures["tosc_margin_ps"] == pytest.approx(-100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("en, margin", [
+    ((1.21e-9, 0.31e-9), 10.0),     # the rise nearer osc's edge
+    ((1.26e-9, 0.38e-9), 10.0),     # the fall nearer, 10 ps before osc's next rise
+    ((1.26e-9, 0.21e-9), -30.0),    # the fall while osc is high
+    ((1.40e-9, 0.12e-9), -50.0),    # the rise while osc is high
+])
+def test_en_margin_is_the_nearer_edge(tmp_path, en, margin):
+    figures = figures_of(tmp_path, en=[en])
+    assert figures["en_margin_ps"] == pytest.approx(margin, abs=0.01)
+
+
+def test_en_falling_after_the_last_low_phase_of_osc_is_negative():
+    time = np.linspace(0, 3e-9, 3001)
+    osc = np.where((time >= 1.0e-9) & (time < 1.2e-9), 0.0, supply)
+    margin = measure_pulse.enable_margin(time, osc, (1.1e-9, 1.5e-9), supply)
+    assert margin == pytest.approx(-300e-12, abs=2e-12)
+
+
+def test_en_margin_without_a_low_osc_fails():
+    time = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(MeasureError, match="osc never falls"):
+        measure_pulse.enable_margin(time, np.full_like(time, supply), (1.1e-9, 1.5e-9), supply)
 
 
 @pytest.mark.parametrize("carrier, margin", [(5.8e9, 0.3), (6.6e9, 0.4), (5.2e9, -0.3), (7.3e9, -0.3)])

@@ -81,7 +81,7 @@ def test_pulse_command_reads_signoff_dir(tmp_path, pulse_file):
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(["peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
                                     "peak_margin_ghz", "drv_pulses", "tosc_margin_ps", "stage_delay_ps",
-                                    "drv_width_ps"])
+                                    "en_margin_ps", "drv_width_ps"])
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in result.stdout.splitlines())
 
 
