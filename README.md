@@ -44,8 +44,9 @@ The trim rows are in benches/trim.spice, written from the searches under results
 | slow_1p08V_85C | 0.25 | 2 | 1553 | missed, best rejected point (peak 5.26 GHz) |
 | slow_1p08V_m40C | 0.40 | 3 | 1819 | missed, best rejected point (peak 7.34 GHz) |
 | fast_1p32V_m40C | 0.90 | 3 | 697 | met |
+| fast_1p08V_85C (crossing, outside CI) | 0.10 | 1 | 698 | met (search in results/crossings/trim/) |
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
+The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's: 3.0 ps at typ_1p20V_27C, -50.5 ps at slow_1p08V_85C, 28.9 ps at slow_1p08V_m40C and 70.1 ps at fast_1p32V_m40C (pulse bench at each trim row, extracted core, run outside CI on this design), so the enable's timing has almost no margin at typical. Rows that are not met, and parts not built yet, are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
 ## Use
 
 | Command | What it does |
