@@ -103,12 +103,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - M5 is released through two inverters after TOSC, so n2 falls and OSC recovers while n1 is held, and the ring starts from one edge. With M5 released at once the ring stalled at slow_1p08V_m40C (OUT 6.2 mV), and with the delayed release it swung rail to rail. Since the rebuild of finding 10 the ring makes at least two full periods inside TOSC at every trim row, because the enable block needs OSC's second fall.
      - pulse bench, stage_delay_ps (from OSC's first two falls) and drv_pulses at every corner and mismatch sample
    * - S2
-     - On the extracted core the enable's set and clear paths each take about three stage delays, against the plan's budgets of under 3 td and under 2 td. At typical EN rises 3 ps before OSC's rise; in the core_pulse bench it rises 6 ps after it and the core alone peaks at 7.08 GHz; at slow_1p08V_85C it rises 50 ps after it.
+     - On the extracted core the enable's set and clear paths each take about three stage delays, against the plan's budgets of under 3 td and under 2 td. At typical EN rises 3 ps before OSC's rise; in the core_pulse bench it rises 6 ps after it and the core alone peaks at 7.08 GHz; at slow_1p08V_85C it rises 50 ps after it (pulse and core_pulse benches at each trim row, extracted core, outside CI).
      - high
      - Open. Stage one on n2 gave a stage delay of margin at typical but no usable point at the fast corner (Design failures, Enable edges a few picoseconds from OSC's).
      - pulse bench, en_margin_ps at every corner and mismatch sample; pending enable_margin
    * - S3
-     - The VCTRL gate node of the header M6 dips by about 60 mV in each burst through M6's gate-drain capacitance and takes charge from VCTRL's 10 kohm source meanwhile, so a 200 MHz train lifts it by 15 mV over eight bursts at slow_1p08V_m40C so the header conducts less and the train's zero crossings come 17 to 22 ps later than those of the first burst after idle.
+     - The VCTRL gate node of the header M6 dips by about 60 mV in each burst through M6's gate-drain capacitance and takes charge from VCTRL's 10 kohm source meanwhile, so a 200 MHz train lifts it by 15 mV over eight bursts at slow_1p08V_m40C so the header conducts less and the train's zero crossings come 17 to 22 ps later than those of the first burst after idle (wakeup bench at slow_1p08V_m40C, extracted core, rerun with the ring's inner nodes saved).
      - high
      - Open (Design failures, VCTRL's gate node drifts in a train).
      - wakeup_timing at every corner
