@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+out=${SIGNOFF_DIR:-build/sequencer}
+mkdir -p "$out"
+
+for bench in ook_sequencer_tb ook_sequencer_reset_tb; do
+    iverilog -g2012 -Wall -s "$bench" -o "$out/$bench.vvp" "tb/$bench.sv" rtl/ook_sequencer.sv
+    vvp -n "$out/$bench.vvp" > "$out/$bench.log"
+    grep -v ' = ' "$out/$bench.log" || true
+done
+
+# a bench that stops early prints no figure line, so a missing or repeated line fails the run
+figure() {
+    local lines
+    lines=$(grep -E "^$1 = " "$2" || true)
+    if ! [[ $lines =~ ^$1\ =\ [0-9]+$ ]]; then
+        echo "$2: no single line '$1 = N'" >&2
+        exit 1
+    fi
+    echo "${lines##* }"
+}
+
+bench_failures=$(figure failures "$out/ook_sequencer_tb.log")
+reset_failures=$(figure failures "$out/ook_sequencer_reset_tb.log")
+unknown_outputs=$(figure unknown_outputs "$out/ook_sequencer_reset_tb.log")
+
+echo "failures = $((bench_failures + reset_failures))"
+echo "unknown_outputs = $unknown_outputs"
