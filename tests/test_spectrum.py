@@ -5,7 +5,7 @@ import pytest
 
 from conftest import gaussian_burst, pulse_record, supply, time_grid, trig_corners, trig_wave, write
 from model import measure_pulse
-from model.spectrum import line_psd_dbm
+from model.spectrum import fourier_transform, line_psd_dbm, power_dbm, prbs, train_window_power
 from model.waveform import MeasureError, read
 
 edge = 1e-9
@@ -115,3 +115,62 @@ def test_no_trigger_edge_fails(tmp_path):
     waveform = read(write(tmp_path / "pulse.txt", time, columns), list(columns))
     with pytest.raises(MeasureError, match="no trig rising edge"):
         measure_pulse.measure(waveform)
+
+
+# pseudorandom train in 1 MHz windows
+rate, window = 100e6, 1e6
+
+
+def window_psd(amplitude, carrier, jitter=0.0, centers=np.array([6.299e9, 6.3e9, 6.301e9]), pulse=None):
+    time = np.arange(0, 4e-9, 1e-12)
+    values = pulse(time) if pulse else gaussian_burst(time, 2e-9, amplitude, carrier, 0.12e-9)
+    frequency, transform = fourier_transform(time, values, 0, time[-1], 1e-12, 0.5e6)
+    power = train_window_power(frequency, np.abs(transform) ** 2, prbs(15), rate, centers, window, jitter)
+    return power_dbm(power)
+
+
+def test_prbs15_has_one_more_one_than_zeros():
+    sequence = prbs(15)
+    assert sequence.size == 32767
+    assert sequence.sum() == 16384
+    assert not np.array_equal(sequence, np.roll(sequence, 1))
+
+
+def test_gaussian_train_window_holds_its_line_and_the_lines_between():
+    amplitude, sigma, count = 0.2, 0.12e-9, 32767
+    psd = window_psd(amplitude, 6.3e9)
+
+    # the 6.3 GHz line carries (16384 / N)^2 of the pulse spectrum, each of the others (N + 1) / (4 N^2)
+    transform = amplitude * sigma * math.sqrt(2 * math.pi) / 2
+    others = window / (rate / count) - 1
+    weight = (16384 / count) ** 2 + others * (count + 1) / (4 * count ** 2)
+    expected = 10 * math.log10(2 * rate ** 2 * transform ** 2 * weight / 50 / 1e-3)
+    assert psd[1] == pytest.approx(expected, abs=0.02)
+    assert psd[0] == pytest.approx(psd[1] - 10 * math.log10(weight / (others * (count + 1) / (4 * count ** 2))),
+                                   abs=0.1)
+
+
+def test_doubled_amplitude_reads_6_db_higher_in_every_window():
+    rise = window_psd(0.4, 6.3e9) - window_psd(0.2, 6.3e9)
+    assert rise == pytest.approx([20 * math.log10(2)] * 3, abs=1e-6)
+
+
+@pytest.mark.parametrize("low_amplitude, high_amplitude, peak", [(0.2, 0.14, 4.0e9), (0.14, 0.2, 7.5e9)])
+def test_larger_of_two_peaks_wins_the_window_maximum(low_amplitude, high_amplitude, peak):
+    def two_bands(time):
+        return (gaussian_burst(time, 2e-9, low_amplitude, 4e9, 0.25e-9)
+                + gaussian_burst(time, 2e-9, high_amplitude, 7.5e9, 0.25e-9))
+
+    centers = np.arange(3.1e9, 10.6e9 + 1, window)
+    psd = window_psd(0, 0, centers=centers, pulse=two_bands)
+    assert centers[np.argmax(psd)] == pytest.approx(peak, abs=0.05e9)
+
+
+def test_jitter_moves_line_power_into_the_continuous_part():
+    sigma = 10e-12
+    still, jittered = window_psd(0.2, 6.3e9), window_psd(0.2, 6.3e9, jitter=sigma)
+    kept = math.exp(-(2 * math.pi * 6.3e9 * sigma) ** 2)
+    assert jittered[1] == pytest.approx(still[1] + 10 * math.log10(kept), abs=0.02)
+
+    # between the 100 MHz lines the train's variance stays and its lost mean square arrives, twice as much
+    assert jittered[0] == pytest.approx(still[0] + 10 * math.log10(kept + 2 * (1 - kept)), abs=0.02)
