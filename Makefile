@@ -7,7 +7,7 @@ PULSE_RUN := build/signoff/pigeon_chirp.sim.pulse/spec/pulse/$(TYPICAL)
 
 include rtl/Makefile.inc
 
-.PHONY: all pulse test install unit signoff pending trim rechoose crossings clean layout layout-png
+.PHONY: all pulse test install unit signoff pending trim rechoose crossings clean layout layout-png datasheet
 all: rtl
 
 # main job: one burst at the typical corner
@@ -63,6 +63,13 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/plot_core.py build/layout/core.gds doc/core_layout.png
+
+# datasheet tables and plots from the last make test: make datasheet RUN_LABEL="CI run of commit abc1234"
+RUN_LABEL ?= $(error give RUN_LABEL, the name of the run whose figures the datasheet quotes)
+RUN_DIR ?= build/signoff
+datasheet: layout-png
+	$(PYTHON) model/datasheet_tables.py --run $(RUN_DIR) --label "$(RUN_LABEL)"
+	$(PYTHON) model/datasheet_plots.py --run $(RUN_DIR)
 
 clean:
 	rm -rf build

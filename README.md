@@ -57,6 +57,9 @@ The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's:
 | `make layout-png` | Remakes doc/core_layout.png from the drawn core with layout/plot_core.py |
 | `make trim CORNER=name` | Runs the trim search at one corner outside CI, records it under results/trim/ and rewrites benches/trim.spice |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges outside CI and records them under results/crossings/ |
+| `make datasheet RUN_LABEL="..."` | Remakes the datasheet's characteristics tables (doc/characteristics.rst) and plots (doc/*.png) from the signoff runs under build/signoff/ (or RUN_DIR) that `make test` left, naming that run |
+| `bash tb/run.sh` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `bash flow/run.sh` | Takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 and times it at the slow and fast corners |
 
 ## Ports
 
@@ -84,7 +87,8 @@ layout/core.py draws the core (ring, enable and buffer) with klayout.db and the 
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT | Every bench |
 | KLayout's Python module (klayout, requirements.txt) with the kit's PCell library | Drawing the core |
-| Icarus Verilog 13 | The sequencer, run inside ngspice through d_cosim |
+| Icarus Verilog 13 | The sequencer, run inside ngspice through d_cosim, and its testbenches |
+| OpenROAD-flow-scripts under FLOW_HOME, with Yosys, OpenROAD and KLayout | The sequencer from RTL to GDS on the ihp-sg13g2 platform, and its timing at the slow and fast Liberty corners |
 | Python 3.11 with numpy, matplotlib and pytest (requirements.txt) | Measures, trim search, plots, unit tests |
 | signoff | The project's sign-off. It runs the benches over corners and mismatch, judges the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 
@@ -95,9 +99,11 @@ layout/core.py draws the core (ring, enable and buffer) with klayout.db and the 
 | netlist/ | One block a file, hand-written SPICE |
 | benches/ | ngspice decks, the bench harness and the trim table |
 | rtl/ | The sequencer |
+| tb/ | The sequencer's testbench and reset test |
+| flow/ | The sequencer's flow configuration, constraints and run script |
 | layout/ | The core's drawing script and its plot |
-| model/ | Pulse, crossing and trigger measures, trim search |
+| model/ | Pulse model, pulse, crossing and trigger measures, trim search, datasheet tables and plots |
 | tests/ | Unit tests of the measures and the trim search, and the planted faults (faults/) |
 | signoff/ | Configurations, the locked limits copies and the pending list |
-| doc/ | Design review, design failures and the layout plot |
+| doc/ | Datasheet, design review, design failures and plots |
 | results/ | Recorded trim searches and crossing runs |
