@@ -175,3 +175,8 @@ VCTRL's gate node drifts in a train
 -----------------------------------
 
 The first burst after 2 us of idle crossed zero 22.2 ps away from a steady 200 MHz burst at slow_1p08V_m40C and 18.1 ps at fast_1p32V_m40C, against the 15 ps of wakeup_timing (CI run). In the wakeup bench at slow_1p08V_m40C, rerun with the ring's inner nodes saved, VR returned to 1.080 V before every trigger, but vgate, the gate of the header M6 behind its 10 kohm rppd and 100 fF cap to VDD, dipped from 0.400 V to about 0.341 V in each burst, as VR fell to 0.92 V through M6's gate-drain capacitance, and drew charge from VCTRL's 10 kohm source meanwhile. It climbed to 0.4148 V over the eight bursts of the train, while VCTRL's pin rose to 0.4070 V; after the idle gap both were back at 0.400 V. The train's bursts, on a header that conducts less, crossed zero 16.6 to 22.2 ps later than the first burst after idle, and their peak-to-peak fell from 135.0 to 129.6 mV. Two sizes of the gate cap were tried on a copy of the extracted netlist. With 300 fF the error fell only to 19.6 ps. With 1 pF the drift fell to 4.3 mV, but vgate no longer dipped during the burst, the ring ran weaker, and the steady burst's peak-to-peak fell to 116.9 mV, under the amplitude row, so the measure refused it (wakeup bench, slow_1p08V_m40C, extracted core with the cap edited). A third try went at the length of the dip instead: the ring ran on until TOSC fell, 1.8 ns at slow_1p08V_m40C with code 3, so the footer was put in series with two parallel 192 um NMOS on the enable's b_n and on EN, to stop the ring once EN clears. The ring then slowed as b_n fell before EN did, EN's fall moved into OSC's high phase (en_margin_ps -88 ps at typical, -128 ps at slow_1p08V_m40C) and DRV made two pulses at the slow and fast corners (pulse bench at each trim row, extracted netlist edited by hand), so the wakeup bench was not run on it. The cap stays at 100 fF, the ring runs for the whole of TOSC, and the row stays open in the pending list.
+
+Stage one's loop at fast transistors with worst-case resistors
+--------------------------------------------------------------
+
+With Rf of about 5 kohm, stage one's loop gain at fast transistors with wcs resistors and capacitors (1.32 V, -40 C) stayed at -0.67 dB, so the stability bench found no unity-gain crossing (make crossings). At that crossing the wcs rppd raises Rf while the fast ring stage that drives OSC has its lowest output resistance, so the share of s1 that returns through Rf is smallest there. Rf was shortened to 8 um, about 4 kohm. The loop then has 3.97 dB of low-frequency gain and a phase margin of 125 degrees at that crossing, and 92 to 112 degrees at the four corners (stability bench, schematic buffer). The pulse bench at each corner's trim row moved the spectral peak by 0.015 GHz or less and EN's margin by 2.6 ps or less (extracted core, before the trim searches were run again).

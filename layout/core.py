@@ -415,7 +415,7 @@ def buffer(sheet, c2):
         'xs1u': (32, 16),
         'xs2n': (50, 25),
         'xs2p': (180, 90),
-        'xrf': (0.5, 10),
+        'xrf': (0.5, 8),
     }
     # rows, stage one under the ring's last stage where osc comes down
     first_p = Mos(sheet, 'pmos', sizes['xs1p'], 60.8, F_GATE, True)
