@@ -68,9 +68,9 @@ def model_psd(run, path):
     for corner in corners:
         table = run_folder(run, "model", corner) / "model_psd.csv"
         frequency, psd, bonded = columns(table, ("frequency_ghz", "psd_dbm_mhz", "psd_bond_wire_dbm_mhz"))
-        axis.plot(frequency, psd, label=corner, linewidth=0.6)
+        axis.plot(*highest_per_line(frequency, psd), label=corner, linewidth=1)
         if corner == corners[0]:
-            axis.plot(frequency, bonded, color="grey", linestyle="--", linewidth=0.6,
+            axis.plot(*highest_per_line(frequency, bonded), color="grey", linestyle="--", linewidth=1,
                       label=f"{corner}, bond wire on OUT")
 
     edges = [edge for edge, _ in fcc_indoor]
@@ -79,7 +79,7 @@ def model_psd(run, path):
     axis.set_xlim(0.9, 11.5)
     axis.set_ylim(-110, -30)
     axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("PSD (dBm/MHz)")
+    axis.set_ylabel("highest 1 MHz window in each 100 MHz (dBm/MHz)", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(True)
     save(figure, path)
@@ -120,6 +120,13 @@ def tosc_over_codes(run, path):
     axis.legend(fontsize=7)
     axis.grid(True)
     save(figure, path)
+
+
+def highest_per_line(frequency, psd, spacing_ghz=0.1):
+    """The highest window in each span of the 100 MHz line spacing, which a max-hold reading shows."""
+    span = np.floor((frequency - frequency[0]) / spacing_ghz + 1e-9)
+    starts = np.flatnonzero(np.diff(span, prepend=-1))
+    return frequency[starts] + spacing_ghz / 2, np.maximum.reduceat(psd, starts)
 
 
 def columns(path, names):
