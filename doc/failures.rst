@@ -179,4 +179,4 @@ The first burst after 2 us of idle crossed zero 22.2 ps away from a steady 200 M
 Stage one's loop at fast transistors with worst-case resistors
 --------------------------------------------------------------
 
-With Rf of about 5 kohm, stage one's loop gain at fast transistors with wcs resistors and capacitors (1.32 V, -40 C) stayed at -0.67 dB, so the stability bench found no unity-gain crossing (make crossings). At that crossing the wcs rppd raises Rf while the fast ring stage that drives OSC has its lowest output resistance, so the share of s1 that returns through Rf is smallest there. Rf was shortened to 8 um, about 4 kohm. The loop then has 3.97 dB of low-frequency gain and a phase margin of 125 degrees at that crossing, and 92 to 112 degrees at the four corners (stability bench, schematic buffer). The pulse bench at each corner's trim row moved the spectral peak by 0.015 GHz or less and EN's margin by 2.6 ps or less (extracted core, before the trim searches were run again).
+With Rf of about 5 kohm, stage one's loop gain at fast transistors with wcs resistors and capacitors (1.32 V, -40 C) stayed at -0.67 dB, so the stability bench found no unity-gain crossing (make crossings). At that crossing the wcs rppd raises Rf while the fast ring stage that drives OSC has its lowest output resistance, so the share of s1 that returns through Rf is smallest there. Rf was shortened to 8 um, about 4 kohm. The loop then has 3.97 dB of low-frequency gain and a phase margin of 125 degrees at that crossing, and 92 to 112 degrees at the four corners (stability bench, schematic buffer). The pulse bench at each corner's trim row moved the spectral peak by 0.015 GHz or less and EN's margin by 2.6 ps or less (extracted core), and the trim searches at the four corners and at fast transistors, 1.08 V and 85 C, run again with the new Rf, chose the same rows.
