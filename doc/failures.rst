@@ -180,3 +180,8 @@ Stage one's loop at fast transistors with worst-case resistors
 --------------------------------------------------------------
 
 With Rf of about 5 kohm, stage one's loop gain at fast transistors with wcs resistors and capacitors (1.32 V, -40 C) stayed at -0.67 dB, so the stability bench found no unity-gain crossing (make crossings). At that crossing the wcs rppd raises Rf while the fast ring stage that drives OSC has its lowest output resistance, so the share of s1 that returns through Rf is smallest there. Rf was shortened to 8 um, about 4 kohm. The loop then has 3.97 dB of low-frequency gain and a phase margin of 125 degrees at that crossing, and 92 to 112 degrees at the four corners (stability bench, schematic buffer). The pulse bench at each corner's trim row moved the spectral peak by 0.015 GHz or less and EN's margin by 2.6 ps or less (extracted core), and the trim searches at the four corners and at fast transistors, 1.08 V and 85 C, run again with the new Rf, chose the same rows.
+
+No operating point at slow transistors with best-case passives
+--------------------------------------------------------------
+
+With Rf of about 4 kohm, ngspice found no operating point for code 0 in the bank bench at slow transistors with bcs resistors and capacitors (1.08 V, -40 C). Newton, gmin stepping and source stepping all failed, and the transient start-up stopped on a step too small at the bond wire's node, while codes 1 to 3 converged through gmin stepping (make crossings). The same deck with rshunt of 1 Tohm on every node converged at once. The crossing configuration now sets rshunt=1e12, which adds about 1 pA a node. The locked corners did not need it, and their configuration is unchanged.
