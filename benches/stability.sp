@@ -21,7 +21,7 @@ rctrl vctrl_src vctrl 10k
 * since the ring subcircuit has no ports for them
 xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144
 xm6f vr 0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xrg vctrl vgate 0 rppd w=0.5u l=20u b=0
+xrg vctrl vgate 0 rppd w=0.5u l=2u b=0
 xcg vdd vgate cap_cmim w=8u l=8u
 xm4 vg tosc 0 0 sg13_lv_nmos w=192u l=0.13u ng=96
 

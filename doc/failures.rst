@@ -176,6 +176,8 @@ VCTRL's gate node drifts in a train
 
 The first burst after 2 us of idle crossed zero 22.2 ps away from a steady 200 MHz burst at slow_1p08V_m40C and 18.1 ps at fast_1p32V_m40C, against the 15 ps of wakeup_timing (CI run). In the wakeup bench at slow_1p08V_m40C, rerun with the ring's inner nodes saved, VR returned to 1.080 V before every trigger, but vgate, the gate of the header M6 behind its 10 kohm rppd and 100 fF cap to VDD, dipped from 0.400 V to about 0.341 V in each burst, as VR fell to 0.92 V through M6's gate-drain capacitance, and drew charge from VCTRL's 10 kohm source meanwhile. It climbed to 0.4148 V over the eight bursts of the train, while VCTRL's pin rose to 0.4070 V; after the idle gap both were back at 0.400 V. The train's bursts, on a header that conducts less, crossed zero 16.6 to 22.2 ps later than the first burst after idle, and their peak-to-peak fell from 135.0 to 129.6 mV. Two sizes of the gate cap were tried on a copy of the extracted netlist. With 300 fF the error fell only to 19.6 ps. With 1 pF the drift fell to 4.3 mV, but vgate no longer dipped during the burst, the ring ran weaker, and the steady burst's peak-to-peak fell to 116.9 mV, under the amplitude row, so the measure refused it (wakeup bench, slow_1p08V_m40C, extracted core with the cap edited). A third try went at the length of the dip instead: the ring ran on until TOSC fell, 1.8 ns at slow_1p08V_m40C with code 3, so the footer was put in series with two parallel 192 um NMOS on the enable's b_n and on EN, to stop the ring once EN clears. The ring then slowed as b_n fell before EN did, EN's fall moved into OSC's high phase (en_margin_ps -88 ps at typical, -128 ps at slow_1p08V_m40C) and DRV made two pulses at the slow and fast corners (pulse bench at each trim row, extracted netlist edited by hand), so the wakeup bench was not run on it. The cap stays at 100 fF, the ring runs for the whole of TOSC, and the row stays open in the pending list.
 
+A fourth try cut the gate resistor rg from about 10 kohm to about 1 kohm, since the charge that the gate gains in each burst leaves through rg and VCTRL's 10 kohm source together, so its offset in a train scales with their sum. The crossing error fell to 14.4 ps at fast_1p32V_m40C, which meets the row, and to 18.4 ps at slow_1p08V_m40C, which still misses it (wakeup bench, extracted core, before the CI run). The pulse bench moved the spectral peak by 0.05 GHz or less at the four trim rows. rg stays at about 1 kohm, and wakeup_timing stays pending at slow_1p08V_m40C. The trim searches were not run again after this change, so their records predate it.
+
 Stage one's loop at fast transistors with worst-case resistors
 --------------------------------------------------------------
 

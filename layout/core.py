@@ -290,7 +290,7 @@ def ring(sheet, c1, c2):
         'xm6f': (6, 3),
         'xrosc2': (0.5, 15),    # w, l um
         'xrosc3': (0.5, 15),
-        'xrg': (0.5, 20),
+        'xrg': (0.5, 2),
         'xcg': (8, 8),
     }
     layout = sheet.layout
@@ -334,7 +334,10 @@ def ring(sheet, c1, c2):
     sheet.vertical('m4', gate_x, vgate_end[1], header.bar_y)
     cap_x, cap_y = 17.5, 18.0
     sheet.pcell('cmim', {'w': f"{sizes['xcg'][0]:g}u", 'l': f"{sizes['xcg'][1]:g}u"}, cap_x, cap_y)
-    sheet.square('via4', gate_x, cap_y + 4.0, VIA)
+    # rg is short, so an M4 jog reaches the cap's bottom plate
+    plate_x = 21.28
+    sheet.box('m4', gate_x - 0.2, cap_y + 3.8, plate_x + 0.2, cap_y + 4.2)
+    sheet.square('via4', plate_x, cap_y + 4.0, VIA)
 
     # top plate to vdd through a TopMetal1 tab and an M5 island
     tab_x = 24.0

@@ -28,6 +28,6 @@ xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 * tuned header
 xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
 xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
-xrg vctrl vgate vss rppd w=0.5u l=20u b=0                ; about 10 kohm with cg filters the gate
+xrg vctrl vgate vss rppd w=0.5u l=2u b=0                 ; about 1 kohm, low so the gate recharges between bursts from vctrl's own source
 xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
 .ends ring
