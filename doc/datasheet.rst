@@ -160,7 +160,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner, rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a spectral peak within 0.4 GHz of either limit, a -10 dB bandwidth under 4 GHz or a line-formula PSD above -43.3 dBm/MHz, and takes the point nearest 6.25 GHz. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row.
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner, rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a spectral peak within 0.4 GHz of either limit, a -10 dB bandwidth under 4 GHz or a line-formula PSD above -43.3 dBm/MHz, and takes the point nearest 6.25 GHz. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. The searches were made before the header's gate resistor was cut to about 1 kohm, which moved the peak at the trim rows by up to 0.05 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
 Electrical characteristics
 --------------------------
 
-The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 4e998d5, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
+The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 1889ed7, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
 
 .. include:: characteristics.rst
 
@@ -241,7 +241,7 @@ At 200 MHz with consecutive ones, trig is high for about 2.4 ns and low for abou
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit 4e998d5, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit 1889ed7, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -296,9 +296,9 @@ Known limitations
 
 The following rows and design targets are not met. Each missed row stands in signoff/pending with its cause, and the design failures document records what was tried.
 
-* The spectral peak misses its range at both slow corners (5.26 GHz at slow_1p08V_85C and 7.34 GHz at slow_1p08V_m40C, CI run of commit 4e998d5). At slow_1p08V_85C the short DRV pulses of low VCTRL peak near the filter's corner, and the longer ones lose amplitude and bandwidth. At slow_1p08V_m40C DRV stays 190 ps or wider at every point of the trim search, so its first spectral null falls near 5.3 GHz and the peak lies above it.
-* The core alone (signoff/core.toml) meets core_spectral_peak only at the fast corner. At typical, EN rises 6.4 ps after OSC's first rise when TOSC comes from a kit buffer, which cuts DRV to 56 ps and puts the peak at 7.10 GHz (core_pulse bench, same run).
-* EN's edges lie only 2.6 ps inside OSC's low phases at typical and 53 ps outside at slow_1p08V_85C (pulse bench, same run), because the enable's set and clear paths each take about three ring stage delays.
-* The first pulse after 2 us of idle misses the 15 ps crossing limit at slow_1p08V_m40C (22.1 ps) and fast_1p32V_m40C (18.0 ps, same run). The gate node of the tuning header dips in every burst through its gate-drain capacitance and recharges through VCTRL's 10 kohm source, so a steady 200 MHz train runs slightly later than the first burst.
-* At the crossing of slow transistors with best-case resistors and capacitors (1.08 V, -40 C), outside the locked corners, the burst peaks at 7.55 GHz with the trim row of slow_1p08V_m40C (make crossings).
+* The spectral peak misses its range at both slow corners (5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C, CI run of commit 1889ed7). At slow_1p08V_85C the short DRV pulses of low VCTRL peak near the filter's corner, and the longer ones lose amplitude and bandwidth. At slow_1p08V_m40C DRV stays 190 ps or wider at every point of the trim search, so its first spectral null falls near 5.3 GHz and the peak lies above it.
+* The core alone (signoff/core.toml) meets core_spectral_peak only at the fast corner. At typical, EN rises 6.1 ps after OSC's first rise when TOSC comes from a kit buffer, which cuts DRV to 58 ps and puts the peak at 7.07 GHz (core_pulse bench, same run).
+* EN's edges lie only 3.3 ps inside OSC's low phases at typical and 51 ps outside at slow_1p08V_85C (pulse bench, same run), because the enable's set and clear paths each take about three ring stage delays.
+* The first pulse after 2 us of idle misses the 15 ps crossing limit at slow_1p08V_m40C (18.4 ps, same run) and meets it with little room at fast_1p32V_m40C (14.4 ps). The gate node of the tuning header dips in every burst through its gate-drain capacitance and recharges through VCTRL's 10 kohm source, so a steady 200 MHz train runs slightly later than the first burst.
+* At the crossing of slow transistors with best-case resistors and capacitors (1.08 V, -40 C), outside the locked corners, the burst peaks at 7.53 GHz with the trim row of slow_1p08V_m40C (make crossings).
 * Over the VCTRL range where DRV is under 115 ps the peak moves monotonically, but that range spans about 6.0 to 7.6 GHz at typical, 6.0 to 9.8 GHz at fast_1p32V_m40C and 0.3 GHz or less at the slow corners, for each code (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).

@@ -18,28 +18,28 @@ A trigger input stage squares TRIG, and the glitch generator turns each rising e
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 4e998d5), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 1889ed7), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
 
 | Row | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| Spectral peak (GHz) | 6.38 | 5.26 | 7.34 | 6.49 |
-| -10 dB bandwidth (GHz) | 7.10 | 10.4 | 4.93 | 6.19 |
-| Peak-to-peak into 50 ohm (mV) | 265 | 150 | 133 | 334 |
-| Burst duration (ns) | 0.267 | 0.316 | 0.411 | 0.265 |
+| Spectral peak (GHz) | 6.35 | 5.26 | 7.29 | 6.44 |
+| -10 dB bandwidth (GHz) | 7.03 | 10.4 | 4.90 | 6.13 |
+| Peak-to-peak into 50 ohm (mV) | 264 | 150 | 132 | 330 |
+| Burst duration (ns) | 0.267 | 0.318 | 0.414 | 0.267 |
 | Average power at 100 MHz (mW) | 1.11 |  |  |  |
 | Idle current at 85 C (uA) |  |  |  | 1.90 |
-| First pulse after 2 us idle, amplitude error (%) | 0.94 | 0.021 | 4.25 | 2.15 |
-| First pulse after 2 us idle, crossing error (ps) | 2.65 | 2.61 | 22.1 | 18.0 |
-| Smallest rise of TOSC width over the codes (ps) | 187 | 304 | 281 | 120 |
+| First pulse after 2 us idle, amplitude error (%) | 0.75 | 0.041 | 3.51 | 1.73 |
+| First pulse after 2 us idle, crossing error (ps) | 2.09 | 2.00 | 18.4 | 14.4 |
+| Smallest rise of TOSC width over the codes (ps) | 186 | 304 | 280 | 120 |
 | Buffer stage-one phase margin (deg) | 108 | 101 | 92.4 | 112 |
 | Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 |
-| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -47.4 | -53.3 | -52.9 | -45.7 |
-| Model peak-to-peak against the circuit's (%, model) | 0.90 | 0.75 | 1.42 | 0.68 |
-| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -85.5 | -86.1 | -79.1 | -85.7 |
+| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -47.4 | -53.2 | -52.9 | -45.8 |
+| Model peak-to-peak against the circuit's (%, model) | 0.79 | 0.75 | 1.31 | 0.66 |
+| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -85.4 | -86.0 | -79.1 | -85.6 |
 
-The sequencer's testbench and reset test report no failed check and no unknown output, and the stock OpenROAD flow routes it with no violation and leaves 0.096 ns of slack at the slow corner and 0.120 ns at the fast one (same run). Over eight mismatch samples at typical, the spectral peak lies between 6.34 and 6.43 GHz, the -10 dB bandwidth between 7.01 and 7.21 GHz and the peak-to-peak output between 263 and 265 mV, all met. The slow corners miss the spectral peak row, and the crossing error after idle misses its row at slow_1p08V_m40C and fast_1p32V_m40C. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 7.10, 3.91, 7.37 and 6.48 GHz over the four corners, so only the fast corner meets core_spectral_peak.
+The sequencer's testbench and reset test report no failed check and no unknown output, and the stock OpenROAD flow routes it with no violation and leaves 0.096 ns of slack at the slow corner and 0.120 ns at the fast one (same run). Over eight mismatch samples at typical, the spectral peak lies between 6.31 and 6.40 GHz, the -10 dB bandwidth between 6.94 and 7.14 GHz and the peak-to-peak output between 262 and 264 mV, all met. The slow corners miss the spectral peak row, and the crossing error after idle misses its row at slow_1p08V_m40C. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 7.07, 3.94, 7.34 and 6.45 GHz over the four corners, so only the fast corner meets core_spectral_peak.
 
-The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py:
+The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. The searches were made with Rf of about 4 kohm and before the header's gate resistor rg was cut to about 1 kohm, so their recorded figures differ from the CI run's by up to 0.05 GHz in the peak:
 
 | Corner | VCTRL (V) | Code | TOSC width (ps) | Trim rules |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The trim rows are in benches/trim.spice, written from the searches under results
 | fast_1p32V_m40C | 0.90 | 3 | 697 | met |
 | fast_1p08V_85C (crossing, outside CI) | 0.10 | 1 | 698 | met (search in results/crossings/trim/) |
 
-The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's: 2.6 ps at typ_1p20V_27C, -53.1 ps at slow_1p08V_85C, 27.8 ps at slow_1p08V_m40C and 69.2 ps at fast_1p32V_m40C (same run), so the enable's timing has almost no margin at typical. Rows that are not met are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
+The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's: 3.3 ps at typ_1p20V_27C, -51.1 ps at slow_1p08V_85C, 30.0 ps at slow_1p08V_m40C and 73.4 ps at fast_1p32V_m40C (same run), so the enable's timing has almost no margin at typical. Rows that are not met are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
 
 ## Use
 
