@@ -213,6 +213,21 @@ def filter_deck():
     return "\n".join(lines)
 
 
+def ring_devices(*names):
+    """Devices of the ring subcircuit as netlist/ring.spice gives them, so a replica keeps the ring's sizes."""
+    text = (root / "netlist" / "ring.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt ring\b.*?^\.ends", text)
+    devices = {}
+    for line in body.group(0).splitlines() if body else []:
+        fields = line.split(";")[0].split()
+        if fields and fields[0].startswith("x"):
+            devices[fields[0]] = " ".join(fields)
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise MeasureError(f"netlist/ring.spice has no {', '.join(missing)} in its ring subcircuit")
+    return [devices[name] for name in names]
+
+
 def noise_deck(wire):
     """Stage two of the ring at its switching point, self-biased through rosc2 and loaded by stage three and the
     drawn wiring of n2, on a replica of the ring's header and footer; a lone rppd beside it checks that the
@@ -226,17 +241,12 @@ def noise_deck(wire):
         "vtosc tosc 0 {vdd}",
         "vctrl vctrl_src 0 {vctrl_volts} ac 1",
         "rctrl vctrl_src vctrl 10k",
-        "xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144",
-        "xm6f vr 0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3",
-        "xrg vctrl vgate 0 rppd w=0.5u l=20u b=0",
-        "xcg vdd vgate cap_cmim w=8u l=8u",
-        "xm4 vg tosc 0 0 sg13_lv_nmos w=192u l=0.13u ng=96",
-        "xstage1 one_in one_out vr vg vdd 0 ring_stage",
-        "xrone one_in one_out 0 rppd w=0.5u l=15u b=0",
-        "xstage2 n1 n2 vr vg vdd 0 ring_stage",
-        "xrosc2 n1 n2 0 rppd w=0.5u l=15u b=0",
-        "xstage3 n2 osc vr vg vdd 0 ring_stage",
-        "xrosc3 n2 osc 0 rppd w=0.5u l=15u b=0",
+        "vvss vss 0 0",
+        *ring_devices("xm6", "xm6f", "xrg", "xcg", "xm4", "xrosc2", "xrosc3"),
+        "xstage1 one_in one_out vr vg vdd vss ring_stage",
+        ring_devices("xrosc2")[0].replace("xrosc2 n1 n2", "xrone one_in one_out", 1),
+        "xstage2 n1 n2 vr vg vdd vss ring_stage",
+        "xstage3 n2 osc vr vg vdd vss ring_stage",
         f"cwire n2 0 {wire:.6e}",
         "icheck 0 rcheck dc 1n ac 1",
         "xrcheck rcheck 0 0 rppd w=0.5u l=15u b=0",

@@ -56,6 +56,13 @@ module ook_sequencer_tb;
         end
     endtask
 
+    task automatic clear_loads;
+        for (int k = 0; k < SPAN; k++) begin
+            load_at[k] = 1'b0;
+            byte_at[k] = IDLE_DATA;
+        end
+    endtask
+
     task automatic load_byte(input int at, input logic [7:0] value);
         load_at[at] = 1'b1;
         byte_at[at] = value;
@@ -81,11 +88,7 @@ module ook_sequencer_tb;
             cycle(1'b0, IDLE_DATA, 1'b0, 1'b0);
         for (int k = 0; k < SPAN; k++)
             cycle(load_at[k], load_at[k] ? byte_at[k] : IDLE_DATA, expected_trig[k], expected_busy[k]);
-
-        for (int k = 0; k < SPAN; k++) begin
-            load_at[k] = 1'b0;
-            byte_at[k] = IDLE_DATA;
-        end
+        clear_loads();
     endtask
 
     task automatic run_cases;
@@ -127,10 +130,7 @@ module ook_sequencer_tb;
     endtask
 
     initial begin
-        for (int k = 0; k < SPAN; k++) begin
-            load_at[k] = 1'b0;
-            byte_at[k] = IDLE_DATA;
-        end
+        clear_loads();
 
         // 100 MHz, then 200 MHz
         for (int pass = 0; pass < 2; pass++) begin

@@ -92,3 +92,15 @@ def test_thinned_replay_stays_within_its_tolerance():
     assert kept_time.size < time.size / 4
     assert kept_time[0] == time[0] and kept_time[-1] == time[-1]
     assert np.abs(np.interp(time, kept_time, kept) - values).max() <= 1e-3
+
+
+def test_ring_replica_takes_its_sizes_from_the_ring():
+    ring = (root / "netlist" / "ring.spice").read_text().splitlines()
+    for line in pulse_model.ring_devices("xrg", "xm6", "xrosc3"):
+        drawn = next(entry for entry in ring if entry.startswith(line.split()[0] + " "))
+        assert drawn.split(";")[0].split() == line.split()
+
+
+def test_ring_replica_without_a_device_fails():
+    with pytest.raises(MeasureError, match="xnothing"):
+        pulse_model.ring_devices("xm6", "xnothing")
