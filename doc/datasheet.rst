@@ -45,13 +45,13 @@ Block diagram
 Operation
 ---------
 
-With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 530 to 1100 ps over the four codes at typical (bank bench). The ring's footer closes and n1 is released, so the ring runs from one fixed starting state at a stage delay td that VCTRL sets. EN rises at OSC's first fall, while OSC is low, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises. DRV falls when s1 passes stage two's trip point on its way back up, and the enable clears EN while OSC is low again. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. When TOSC falls the ring stops and every node returns to its idle level.
+With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 530 to 1100 ps over the four codes at typical (bank bench, CI run of commit 480fd29). The ring's footer closes and n1 is released, so the ring runs from one fixed starting state at a stage delay td that VCTRL sets. EN rises at OSC's first fall, while OSC is low, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises. DRV falls when s1 passes stage two's trip point on its way back up, and the enable clears EN while OSC is low again. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. When TOSC falls the ring stops and every node returns to its idle level.
 
 .. include:: burst_figures.rst
 
 The TOSC margin is the time from EN's fall to TOSC's fall, and the EN margin the distance of EN's edges from OSC's, negative where EN rises after OSC's rise. At slow_1p08V_m40C DRV is about four stage delays wide, against two at the other corners, which puts its first spectral null inside the band (see `Known limitations`_).
 
-The spectral peak moves with the DRV pulse width at about -30 MHz per ps, so VCTRL tunes it. The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its corner, so the burst peaks between the two.
+The spectral peak moves with the DRV pulse width, at about -30 MHz per ps for a trapezoidal pulse into an ideal third-order high-pass at 6.5 GHz (a hand estimate), so VCTRL tunes it. The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its corner, so the burst peaks between the two.
 
 Ports
 -----
@@ -78,7 +78,7 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-The minimum TRIG times hold at every code and corner. They were found at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns), and the trigger bench shows them at each corner's trim row.
+The minimum TRIG times hold at every code and corner. They were found with the trigger bench at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns in the bank bench, CI run of commit 480fd29), in runs outside CI on an earlier circuit, and the trigger bench, which no row reads and CI does not run, shows them at each corner's trim row.
 
 .. list-table:: ook_sequencer
    :header-rows: 1
@@ -200,7 +200,7 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
 Electrical characteristics
 --------------------------
 
-The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 1889ed7, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
+The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 480fd29, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
 
 .. include:: characteristics.rst
 
@@ -213,7 +213,7 @@ Pulse model
 The pulse model (model/pulse_model.py) gives the spectrum of long on-off-keyed trains, which are too long for a transient of the transistors. It runs in CI at every corner as the bench model, and takes its parameters from block simulations at that corner made in the same run, with the core taken from its extraction:
 
 * The trigger input and the glitch generator, with TOSC loaded by the core's input capacitance from an AC run, give the TOSC width.
-* The core, fed with that TOSC and driving the filter, its pad and 50 ohm, gives the ring's stage delay and start time and DRV's sampled waveform. DRV is kept sampled because a trapezoid fitted to its edges misses the peak-to-peak by about 20 %, since the filter loads DRV into overshoot.
+* The core, fed with that TOSC and driving the filter, its pad and 50 ohm, gives the ring's stage delay and start time and DRV's sampled waveform. DRV is kept sampled because a trapezoid fitted to its edges missed the peak-to-peak by about 20 % in the design review's check, since the filter loads DRV into overshoot.
 * An AC run of the filter with its 100 fF pad and 50 ohm load gives H(f) from DRV to OUT, once as drawn and once with a 1 nH bond wire from OUT to ground.
 
 The model's OUT is the sampled DRV through H(f). The same command runs the whole circuit once and compares its peak-to-peak at OUT with the model's (model_agreement).
@@ -236,12 +236,12 @@ The testbench tb/ook_sequencer_tb.sv checks trig and busy six times in every per
 
 flow/run.sh takes the sequencer through the stock OpenROAD flow of the ihp-sg13g2 platform at 200 MHz, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and then times the routed design at each corner alone with its extracted parasitics and a 5 % derate. Inputs are timed 1.0 ns (setup) and 0.2 ns (hold) after the clock, and outputs are given 1.0 ns before the next edge.
 
-At 200 MHz with consecutive ones, trig is high for about 2.4 ns and low for about 2.6 ns at the slow Liberty corner, because the clock-to-trig delays from the two clock edges differ. The low time is then close to the 2.5 ns minimum of TRIG, and no timing check enforces it.
+At 200 MHz with consecutive ones, trig is high for about 2.4 ns and low for about 2.6 ns at the slow Liberty corner, because the clock-to-trig delays from the two clock edges differ (0.82 to 1.05 ns and 0.75 to 0.95 ns in the timing reports of flow/run.sh, run outside CI on this RTL). The low time is then close to the 2.5 ns minimum of TRIG, and no timing check enforces it.
 
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit 1889ed7, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit 480fd29, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -296,7 +296,7 @@ Known limitations
 
 The following rows and design targets are not met. Each missed row stands in signoff/pending with its cause, and the design failures document records what was tried.
 
-* The spectral peak misses its range at both slow corners (5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C, CI run of commit 1889ed7). At slow_1p08V_85C the short DRV pulses of low VCTRL peak near the filter's corner, and the longer ones lose amplitude and bandwidth. At slow_1p08V_m40C DRV stays 190 ps or wider at every point of the trim search, so its first spectral null falls near 5.3 GHz and the peak lies above it.
+* The spectral peak misses its range at both slow corners (5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C, CI run of commit 480fd29). At slow_1p08V_85C the short DRV pulses of low VCTRL peak near the filter's corner, and the longer ones lose amplitude and bandwidth. At slow_1p08V_m40C DRV stays 190 ps or wider at every point of the recorded trim search, so its first spectral null falls near 5.3 GHz and the peak lies above it.
 * The core alone (signoff/core.toml) meets core_spectral_peak only at the fast corner. At typical, EN rises 6.1 ps after OSC's first rise when TOSC comes from a kit buffer, which cuts DRV to 58 ps and puts the peak at 7.07 GHz (core_pulse bench, same run).
 * EN's edges lie only 3.3 ps inside OSC's low phases at typical and 51 ps outside at slow_1p08V_85C (pulse bench, same run), because the enable's set and clear paths each take about three ring stage delays.
 * The first pulse after 2 us of idle misses the 15 ps crossing limit at slow_1p08V_m40C (18.4 ps, same run) and meets it with little room at fast_1p32V_m40C (14.4 ps). The gate node of the tuning header dips in every burst through its gate-drain capacitance and recharges through VCTRL's 10 kohm source, so a steady 200 MHz train runs slightly later than the first burst.

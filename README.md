@@ -18,7 +18,7 @@ A trigger input stage squares TRIG, and the glitch generator turns each rising e
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 1889ed7), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 480fd29), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
 
 | Row | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
@@ -75,13 +75,13 @@ The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's:
 | out | output | Burst into 50 ohm, AC coupled |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The minimum TRIG times hold at every code and corner. They were found at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns), and the trigger bench shows them at each corner's trim row.
+The minimum TRIG times hold at every code and corner. They were found with the trigger bench at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns in the bank bench, CI run of commit 480fd29), in runs outside CI on an earlier circuit, and the trigger bench, which no row reads and CI does not run, shows them at each corner's trim row.
 
 The sequencer ook_sequencer has the ports clk, rst_n (asynchronous, low-active), load, data[7:0], trig and busy. A load while busy is low captures the byte, which then goes out MSB first, one bit per clk period, as one trig pulse for each 1.
 
 ## Layout
 
-layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring in the CI run, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run of commit 480fd29), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring in the CI run of commit 480fd29, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
 
 ![core layout](doc/core_layout.png)
 
