@@ -17,7 +17,7 @@ vwake wake_drive 0 pulse(0 {vdd} {wake_time} 100p 100p 2.4n {period} 1)
 * because the default moves late crossings of a burst by several ps against a 1 ps step
 .options trtol=0.3
 .tran 1n {wake_time + 7n}
-.save v(out) v(trig) v(vdd)
+.save v(out) v(trig) v(vdd) v(xdut.xcore.xring_xheader_vgate)
 
 .control
 run
@@ -27,6 +27,7 @@ set numdgt=12
 let out = v(out)
 let trig = v(trig)
 let vddi = v(vdd)
-wrdata wakeup.txt out trig vddi
+let vgate = v(xdut.xcore.xring_xheader_vgate)
+wrdata wakeup.txt out trig vddi vgate
 .endc
 .end

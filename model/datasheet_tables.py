@@ -26,7 +26,16 @@ def limits(path):
     with open(path, "rb") as handle:
         locked = tomllib.load(handle)
     corners = [corner["name"] for corner in locked["corner"]]
+
+    # a mismatch row runs at the first typical corner, or else the first corner, unless it names its own
+    mismatch = next((corner["name"] for corner in locked["corner"] if typical(corner)), corners[0])
+    for spec in locked["spec"]:
+        spec.setdefault("corners", [mismatch] if "samples" in spec else corners)
     return corners, locked["spec"]
+
+
+def typical(corner):
+    return [corner.get(name, "typ") for name in ("process", "res", "cap", "hbt")] == ["tt", "typ", "typ", "typ"]
 
 
 def values(path):
@@ -62,13 +71,19 @@ def meets(spec, value):
     return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
 
 
-def cell(spec, figures):
-    """One corner's figure, or the range over its mismatch samples, with a condition such as temp=85 named."""
-    if not figures:
+def cell(spec, corner, figures):
+    """One corner's figure, or the range over its mismatch samples, with a condition such as temp=85 named;
+    blank at a corner that the row leaves out."""
+    if corner not in spec["corners"]:
         return ""
+    if not figures:
+        return "not measured"
     numbers = [value for value, _ in figures]
-    if len(numbers) > 1:
-        text = f"{number(min(numbers))} to {number(max(numbers))} ({len(numbers)} samples)"
+    if len(numbers) > 1 or "samples" in spec:
+        count = f"{len(numbers)} samples"
+        if len(numbers) < spec.get("samples", 0) and spec.get("statistic", "worst") == "worst":
+            count = f"{len(numbers)} of {spec['samples']} samples, too few"
+        text = f"{number(min(numbers))} to {number(max(numbers))} ({count})"
     else:
         text = number(numbers[0])
         condition = figures[0][1]
@@ -92,29 +107,34 @@ def table(corners, specs, runs, title):
         if spec.get("stretch"):
             about += ", stretch row"
         lines += [f"   * - {about}", f"     - {bound(spec)}"]
-        lines += [f"     - {cell(spec, figures.get(corner, []))}" for corner in corners]
+        lines += [f"     - {cell(spec, corner, figures.get(corner, []))}" for corner in corners]
         lines.append(f"     - {sources.get(bench, bench)}")
     return lines
 
 
 # design figures that no row holds, read from each corner's run
 pulse_figures = [("stage_delay_ps", "td (ps)"), ("drv_pulses", "DRV pulses"), ("drv_width_ps", "DRV width (ps)"),
-                 ("tosc_margin_ps", "TOSC margin (ps)"), ("en_margin_ps", "EN margin (ps)")]
+                 ("drv_rise_ps", "DRV rise (ps)"), ("drv_fall_ps", "DRV fall (ps)"),
+                 ("tosc_margin_ps", "TOSC margin (ps)"), ("en_margin_ps", "EN margin (ps)"),
+                 ("set_delay_td", "EN set delay (td)"), ("clear_delay_td", "EN clear delay (td)")]
 model_figures = [("tosc_width_ps", "TOSC (ps)"), ("stage_delay_ps", "td (ps)"), ("drv_width_ps", "DRV width (ps)"),
+                 ("filter_peak_ghz", "filter response peak (GHz)"),
                  ("jitter_rms_ps", "jitter, rms (ps)"), ("amplitude_error_pct", "amplitude error (%)"),
                  ("model_vpp_mv", "model Vpp (mV)"), ("circuit_vpp_mv", "circuit Vpp (mV)")]
 
 
 def printed(path, names):
+    """The figures that a log prints once; one that it does not print is left out."""
     if not path.is_file():
         raise SystemExit(f"datasheet_tables.py: {path} is missing")
     text = path.read_text()
     found = {}
     for name in names:
         lines = re.findall(rf"(?m)^{name} = (\S+)$", text)
-        if len(lines) != 1:
+        if len(lines) > 1:
             raise SystemExit(f"datasheet_tables.py: {path} prints {name} {len(lines)} times, not once")
-        found[name] = float(lines[0])
+        if lines:
+            found[name] = float(lines[0])
     return found
 
 
@@ -124,7 +144,7 @@ def design_table(corners, folder, log, figures, title):
     for corner in corners:
         found = printed(folder / corner / log, [name for name, _ in figures])
         lines.append(f"   * - {corner}")
-        lines += [f"     - {number(found[name])}" for name, _ in figures]
+        lines += [f"     - {number(found[name]) if name in found else 'not measured'}" for name, _ in figures]
     return lines
 
 

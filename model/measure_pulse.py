@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.crossing import enable_window, excursion_span, level_pulses, minimum_vpp, trigger_edges
+from model.crossing import enable_window, excursion_span, level_crossings, level_pulses, minimum_vpp, trigger_edges
 from model.spectrum import band_edges, band_maximum, fourier_transform, line_psd_dbm, peak_frequency
 from model.waveform import MeasureError, command
 
@@ -52,31 +52,71 @@ def pulse_figures(waveform, start):
 
 
 def drv_figures(waveform, supply):
-    """DRV pulses at mid-supply that start within TOSC or the 200 ps after it, EN's fall against TOSC's,
-    and EN's edges against OSC's."""
+    """DRV's one pulse at mid-supply that starts within TOSC or the 200 ps after it, EN's fall against TOSC's,
+    and EN's edges against OSC's and n2's."""
     time = waveform.time
     tosc_rise, tosc_fall = enable_window(time, waveform["tosc"], supply)
     pulses = [pulse for pulse in level_pulses(time, waveform["drv"], supply / 2, hysteresis * supply)
               if tosc_rise <= pulse[0] <= tosc_fall + drv_window_after]
+    if len(pulses) != 1:
+        raise MeasureError(f"drv makes {len(pulses)} pulses through mid-supply within tosc and the "
+                           f"{drv_window_after * 1e12:.0f} ps after it, not one")
     enables = [pulse for pulse in level_pulses(time, waveform["en"], supply / 2, hysteresis * supply)
                if tosc_rise <= pulse[0] <= tosc_fall]
     if not enables:
         raise MeasureError("en never rises while tosc is high")
 
-    # ring period from osc's first two falls inside tosc
+    # stage delay from osc's first two falls inside tosc, a ring period apart
     falls = [low[0] for low in level_pulses(time, supply - waveform["osc"], supply / 2, hysteresis * supply)
              if tosc_rise <= low[0] <= tosc_fall]
     if len(falls) < 2:
         raise MeasureError(f"osc falls {len(falls)} times while tosc is high, so the ring has no period")
+    stage_delay = (falls[1] - falls[0]) / 6
 
-    figures = [("drv_pulses", len(pulses)), ("tosc_margin_ps", (tosc_fall - enables[0][1]) * 1e12),
-               ("stage_delay_ps", (falls[1] - falls[0]) / 6 * 1e12),
-               ("en_margin_ps", enable_margin(time, waveform["osc"], enables[0], supply) * 1e12)]
-    if pulses:
-        figures.append(("drv_width_ps", (pulses[0][1] - pulses[0][0]) * 1e12))
-    else:
-        print("note: drv makes no pulse through mid-supply, so drv_width_ps is not given", file=sys.stderr)
-    return figures
+    # n2 falls as tosc rises, so its rises after that are the ends of its low phases
+    n2_rises = [low[1] for low in level_pulses(time, supply - waveform["n2"], supply / 2, hysteresis * supply)
+                if low[1] > tosc_rise]
+    if len(n2_rises) < 2:
+        raise MeasureError(f"n2 rises {len(n2_rises)} times after tosc rises, so it has no second rise")
+
+    (rise, fall), enable = pulses[0], enables[0]
+    rise_time, fall_time, top = drv_edges(time, waveform["drv"], pulses[0], tosc_rise)
+    return [
+        ("drv_pulses", len(pulses)),
+        ("drv_width_ps", (fall - rise) * 1e12),
+        ("drv_rise_ps", rise_time * 1e12),
+        ("drv_fall_ps", fall_time * 1e12),
+        ("drv_high_v", top),
+        ("tosc_margin_ps", (tosc_fall - enable[1]) * 1e12),
+        ("stage_delay_ps", stage_delay * 1e12),
+        ("en_margin_ps", enable_margin(time, waveform["osc"], enable, supply) * 1e12),
+        ("set_delay_td", (enable[0] - falls[0]) / stage_delay),
+        ("clear_delay_td", (enable[1] - n2_rises[1]) / stage_delay),
+    ]
+
+
+def drv_edges(time, drv, pulse, start):
+    """10 to 90 % rise, 90 to 10 % fall and top of a DRV pulse, each level taken on the pulse's own excursion
+    from DRV's level at start to its maximum."""
+    inside = (time >= pulse[0]) & (time <= pulse[1])
+    peak = np.argmax(np.where(inside, drv, -np.inf))
+    base, top = np.interp(start, time, drv), drv[peak]
+    low, high = base + 0.1 * (top - base), base + 0.9 * (top - base)
+
+    rise_low = drv_crossing(time, drv, low, True, start, time[peak], last=True)
+    rise_high = drv_crossing(time, drv, high, True, rise_low, time[peak])
+    fall_high = drv_crossing(time, drv, high, False, time[peak], time[-1])
+    fall_low = drv_crossing(time, drv, low, False, fall_high, time[-1])
+    return rise_high - rise_low, fall_low - fall_high, top
+
+
+def drv_crossing(time, values, level, rising, start, stop, last=False):
+    instants, direction = level_crossings(time, values, level)
+    found = instants[(direction == rising) & (instants >= start) & (instants <= stop)]
+    if not found.size:
+        raise MeasureError(f"drv does not {'rise' if rising else 'fall'} through {level:.3f} V between "
+                           f"{start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return found[-1] if last else found[0]
 
 
 def enable_margin(time, osc, enable, supply):
@@ -112,7 +152,7 @@ def measure(waveform):
     return figures + [("peak_margin_ghz", peak_margin(peak) / 1e9)] + drv_figures(waveform, supply)
 
 
-columns = ["out", "trig", "drv", "vddi", "tosc", "osc", "en"]
+columns = ["out", "trig", "drv", "vddi", "tosc", "osc", "en", "n2"]
 
 if __name__ == "__main__":
     sys.exit(command(measure, columns, "pulse.txt"))

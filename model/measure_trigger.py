@@ -12,6 +12,8 @@ from model.waveform import MeasureError, Waveform, default_path, read
 
 cases = ["reference", "slow", "short"]
 hysteresis = 0.05
+peak_shift_max_ghz = 0.1
+vpp_change_max_pct = 5
 
 
 def trig_pulses(waveform):
@@ -43,6 +45,18 @@ def shifts(reference, others):
     peak = max(abs(other["peak_ghz"] - reference["peak_ghz"]) for other in others)
     vpp = max(abs(other["vpp_mv"] - reference["vpp_mv"]) for other in others) / reference["vpp_mv"]
     return peak, 100 * vpp
+
+
+def misses(figures):
+    """The slow and short cases' departures from the reference burst beyond 0.1 GHz of peak or 5 % of vpp."""
+    reasons = []
+    for suffix, case in (("", "slow edges"), ("_short", "minimum times")):
+        peak, vpp = figures[f"peak_shift{suffix}_ghz"], figures[f"vpp_change{suffix}_pct"]
+        if peak > peak_shift_max_ghz:
+            reasons.append(f"the peak moves {peak:.3f} GHz with {case}, more than {peak_shift_max_ghz} GHz")
+        if vpp > vpp_change_max_pct:
+            reasons.append(f"vpp changes {vpp:.2f} % with {case}, more than {vpp_change_max_pct} %")
+    return reasons
 
 
 def suffixed(figures, suffix):
@@ -81,7 +95,10 @@ def main(arguments=None):
 
     for name, value in figures:
         print(f"{name} = {value:.4f}")
-    return 0
+    reasons = misses(dict(figures))
+    for reason in reasons:
+        print(f"{parser.prog}: {reason}", file=sys.stderr)
+    return 1 if reasons else 0
 
 
 if __name__ == "__main__":

@@ -17,9 +17,12 @@ def swept(path):
     for name in ("trim_vctrl", "trim_code", "trim_tosc_ps"):
         if name not in figures:
             sys.exit(f"trim_table.py: {path} has no {name}")
+    # a record without its verdict may hold a point that misses the trim rules
+    if figures.get("trim_rules_met") not in ("0", "1"):
+        sys.exit(f"trim_table.py: {path} has no trim verdict (trim_rules_met = 0 or 1); "
+                 "run the trim search again for that corner")
     width = float(figures["trim_tosc_ps"])
-    met = figures.get("trim_rules_met", "1") == "1"
-    return float(figures["trim_vctrl"]), int(figures["trim_code"]), width, met
+    return float(figures["trim_vctrl"]), int(figures["trim_code"]), width, figures["trim_rules_met"] == "1"
 
 
 def crossings(base=root):

@@ -82,11 +82,22 @@ drv_pulses = [(1.38e-9, 100e-12)]
 ring_start, ring_period = 1.2e-9, 300e-12
 
 
+def n2_lows(tosc_rise, ring_start, ring_period, ring_periods):
+    """n2's low phases as (start, width): from tosc's rise to one stage delay before osc's first fall, then from
+    two stage delays after each osc fall for three."""
+    delay = ring_period / 6
+    return [(tosc_rise, ring_start - delay - tosc_rise)] + [
+        (ring_start + 2 * delay + index * ring_period, 3 * delay) for index in range(ring_periods)]
+
+
 def pulse_record(amplitude=0.2, carrier=6.25e9, tosc=tosc_pulses, en=en_pulses, drv=drv_pulses,
-                 ring_start=ring_start, ring_period=ring_period, ring_periods=3):
-    """A burst at the carrier; osc falls at ring_start and once every ring period after it."""
+                 ring_start=ring_start, ring_period=ring_period, ring_periods=3, n2=None):
+    """A burst at the carrier; osc falls at ring_start and once every ring period after it, n2 rises one stage
+    delay before each osc fall and falls at tosc's rise and two stage delays after each osc fall."""
     center = 1.6e-9
-    edges = {"trig": (trig_pulses, trig_rise), "tosc": (tosc, trig_rise), "en": (en, 30e-12), "drv": (drv, 20e-12)}
+    n2 = n2 if n2 is not None else n2_lows(tosc_pulses[0][0], ring_start, ring_period, ring_periods)
+    edges = {"trig": (trig_pulses, trig_rise), "tosc": (tosc, trig_rise), "en": (en, 30e-12), "drv": (drv, 20e-12),
+             "n2": (n2, 20e-12)}
     corners = [corner for pulses, rise in edges.values() for corner in pulses_corners(pulses, rise)]
     corners += square_corners(ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
     time = time_grid(0, 4e-9, 1e-12, corners)
@@ -95,6 +106,7 @@ def pulse_record(amplitude=0.2, carrier=6.25e9, tosc=tosc_pulses, en=en_pulses, 
     columns["out"] = gaussian_burst(time, center, amplitude, carrier, 0.12e-9)
     columns["vddi"] = supply - 0.002 * np.exp(-((time - center) / 0.3e-9) ** 2)
     columns["osc"] = supply - square_wave(time, ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
+    columns["n2"] = supply - columns["n2"]
     return time, columns
 
 

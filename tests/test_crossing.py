@@ -54,13 +54,15 @@ def wakeup_file(path, shift=0.0, ratio=1.0, steady_shape=lobes, first_shape=lobe
         trig = supply - trig
     vddi = supply - sum(droop * np.exp(-(time - edge - 50e-12) / droop_time) * (time > edge + 50e-12)
                         for edge in edges)
-    return read(write(path, time, {"out": out, "trig": trig, "vddi": vddi}), ["out", "trig", "vddi"])
+    vgate = np.full_like(time, 0.4)
+    return read(write(path, time, {"out": out, "trig": trig, "vddi": vddi, "vgate": vgate}),
+                ["out", "trig", "vddi", "vgate"])
 
 
 def figures_of(waveform):
-    figures = measure_wakeup.measure(waveform)
-    residues = [value for name, value in figures if name == "vdd_residue_mv"]
-    return dict(figures), residues
+    figures = dict(measure_wakeup.measure(waveform))
+    residues = [figures[f"vdd_residue_{name}_mv"] for name in ("train1", "train2", "train3", "wake")]
+    return figures, residues
 
 
 @pytest.mark.parametrize("shift", [5e-12, -5e-12])
@@ -74,6 +76,7 @@ def test_known_shift_and_amplitude(tmp_path, shift):
     decay = np.exp(-(5e-9 - 50e-12) / droop_time)
     expected = [0.0, droop * decay, droop * (decay + decay * np.exp(-5e-9 / droop_time)), 0.0]
     assert residues == pytest.approx([value * 1e3 for value in expected], abs=0.01)
+    assert figures["vdd_residue_mv"] == pytest.approx(max(expected) * 1e3, abs=0.01)
 
 
 def test_identical_pulses_read_zero(tmp_path):

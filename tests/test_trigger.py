@@ -1,37 +1,40 @@
 import numpy as np
 import pytest
 
-from conftest import gaussian_burst, square_corners, square_wave, supply, time_grid, trig_corners, trig_wave, write
+from conftest import (gaussian_burst, n2_lows, pulses_corners, pulses_wave, square_corners, square_wave, supply,
+                      time_grid, trig_corners, trig_wave, write)
 from model import measure_trigger
 
 high, low = 2e-9, 1.5e-9
 first_edge = 1e-9
 
 
-def record(path, edges, amplitude=0.2, width=high, stop=None):
-    """Bursts into 50 ohm with their trig, tosc, osc and en, one for each trig edge."""
+def record(path, edges, amplitude=0.2, carrier=6.25e9, width=high, stop=None):
+    """Bursts into 50 ohm with their trig, tosc, osc, n2 and en, one for each trig edge."""
     stop = stop if stop is not None else edges[-1] + 4e-9
-    corners = trig_corners(edges, width)
+    n2 = [low for edge in edges for low in n2_lows(edge + 0.1e-9, edge + 0.2e-9, 200e-12, 2)]
+    corners = trig_corners(edges, width) + pulses_corners(n2, 20e-12)
     for edge in edges:
-        corners += trig_corners([edge + 0.15e-9], 0.4e-9) + square_corners(edge + 0.2e-9, 2, 5e9, 0.5, 20e-12)
+        corners += trig_corners([edge + 0.1e-9], 0.45e-9) + square_corners(edge + 0.2e-9, 2, 5e9, 0.5, 20e-12)
     time = time_grid(0, stop, 1e-12, [corner for corner in corners if 0 < corner < stop])
-    out = sum(gaussian_burst(time, edge + 0.6e-9, amplitude, 6.25e9, 0.12e-9) for edge in edges)
+    out = sum(gaussian_burst(time, edge + 0.6e-9, amplitude, carrier, 0.12e-9) for edge in edges)
     osc = supply - sum(square_wave(time, edge + 0.2e-9, 2, 5e9, 0.5, 20e-12) for edge in edges)
     return write(path, time, {
         "out": out,
         "trig": trig_wave(time, edges, width),
         "drv": sum(square_wave(time, edge + 0.3e-9, 1, 5e9, 0.5, 20e-12) for edge in edges),
         "vddi": np.full_like(time, supply),
-        "tosc": trig_wave(time, [edge + 0.15e-9 for edge in edges], 0.4e-9),
+        "tosc": trig_wave(time, [edge + 0.1e-9 for edge in edges], 0.45e-9),
         "osc": osc,
         "en": trig_wave(time, [edge + 0.25e-9 for edge in edges], 0.2e-9),
+        "n2": supply - pulses_wave(time, n2, 20e-12),
     })
 
 
-def cases(directory, slow_amplitude=0.19, short_edges=(first_edge, first_edge + high + low)):
+def cases(directory, slow=None, short=None, short_edges=(first_edge, first_edge + high + low)):
     record(directory / "trigger_reference.txt", [first_edge])
-    record(directory / "trigger_slow.txt", [first_edge], amplitude=slow_amplitude)
-    record(directory / "trigger_short.txt", list(short_edges))
+    record(directory / "trigger_slow.txt", [first_edge], **(slow or {"amplitude": 0.192}))
+    record(directory / "trigger_short.txt", list(short_edges), **(short or {}))
     return directory
 
 
@@ -45,7 +48,7 @@ def figures(capsys, directory):
 def test_known_answer(tmp_path, capsys):
     status, values, _ = figures(capsys, cases(tmp_path))
     assert status == 0
-    assert values["vpp_change_pct"] == pytest.approx(5.0, abs=0.01)
+    assert values["vpp_change_pct"] == pytest.approx(4.0, abs=0.01)
     assert values["peak_shift_ghz"] == pytest.approx(0.0, abs=0.01)
     assert values["high_time_ns_short"] == pytest.approx(high * 1e9, abs=0.01)
     assert values["low_time_ns_short"] == pytest.approx(low * 1e9, abs=0.01)
@@ -62,12 +65,38 @@ def test_worst_is_taken_in_either_order():
     assert measure_trigger.shifts(reference, [far_vpp, far_peak]) == pytest.approx((0.08, 5.0))
 
 
-def test_missing_case_fails(tmp_path, capsys):
+@pytest.mark.parametrize("case", measure_trigger.cases)
+def test_missing_case_fails(tmp_path, capsys, case):
     cases(tmp_path)
-    (tmp_path / "trigger_slow.txt").unlink()
+    (tmp_path / f"trigger_{case}.txt").unlink()
     status, values, error = figures(capsys, tmp_path)
     assert status == 1 and not values
-    assert "trigger_slow.txt is missing" in error
+    assert f"trigger_{case}.txt is missing" in error
+
+
+@pytest.mark.parametrize("slow, short, name, value, message", [
+    ({"carrier": 6.40e9}, {}, "peak_shift_ghz", 0.15, "the peak moves 0.1"),
+    ({"carrier": 6.10e9}, {}, "peak_shift_ghz", 0.15, "the peak moves 0.1"),
+    ({"amplitude": 0.212}, {}, "vpp_change_pct", 6.0, "vpp changes 6.00 %"),
+    ({"amplitude": 0.188}, {}, "vpp_change_pct", 6.0, "vpp changes 6.00 %"),
+    ({"amplitude": 0.2}, {"carrier": 6.12e9}, "peak_shift_short_ghz", 0.13, "the peak moves 0.1"),
+    ({"amplitude": 0.2}, {"amplitude": 0.188}, "vpp_change_short_pct", 6.0, "vpp changes 6.00 %"),
+])
+def test_a_burst_that_moves_from_the_reference_fails(tmp_path, capsys, slow, short, name, value, message):
+    status, values, error = figures(capsys, cases(tmp_path, slow=slow, short=short))
+    assert status == 1
+    assert values[name] == pytest.approx(value, abs=0.005 if "peak" in name else 0.01)
+    assert len(error.splitlines()) == 1
+    assert message in error
+    assert ("with minimum times" if "short" in name else "with slow edges") in error
+
+
+@pytest.mark.parametrize("slow", [{"carrier": 6.34e9}, {"carrier": 6.16e9}, {"amplitude": 0.2098},
+                                  {"amplitude": 0.1902}])
+def test_a_burst_inside_the_bounds_passes(tmp_path, capsys, slow):
+    status, values, error = figures(capsys, cases(tmp_path, slow=slow))
+    assert status == 0, error
+    assert values["peak_shift_ghz"] < 0.1 and values["vpp_change_pct"] < 5
 
 
 def test_garbled_case_fails(tmp_path, capsys):

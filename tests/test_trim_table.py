@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -71,6 +74,32 @@ def test_a_record_without_its_row_is_refused(tmp_path):
     (tmp_path / trim_table.crossing_records / "fast_a.txt").write_text("peak_ghz = 6.3\n")
     with pytest.raises(SystemExit, match="has no trim_vctrl"):
         trim_table.rows(tmp_path)
+
+
+@pytest.mark.parametrize("verdict", ["", "trim_rules_met = yes\n", "trim_rules_met = 2\n"])
+@pytest.mark.parametrize("folder, corner", [(trim_table.locked_records, "slow_1p08V_85C"),
+                                            (trim_table.crossing_records, "fast_a")])
+def test_a_record_without_its_verdict_is_refused(tmp_path, verdict, folder, corner):
+    locked(tmp_path)
+    path = tmp_path / folder / f"{corner}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{verdict}trim_vctrl = 0.3000\ntrim_code = 2\ntrim_tosc_ps = 1500.0000\npeak_ghz = 6.3\n")
+    with pytest.raises(SystemExit, match=f"{corner}.txt has no trim verdict"):
+        trim_table.rows(tmp_path)
+
+
+def test_the_command_refuses_a_record_without_its_verdict(tmp_path):
+    locked(tmp_path)
+    path = tmp_path / trim_table.locked_records / "typ_1p20V_27C.txt"
+    path.write_text(path.read_text().replace("trim_rules_met = 1\n", ""))
+    script = tmp_path / "model" / "trim_table.py"
+    script.parent.mkdir()
+    shutil.copy(root / "model" / "trim_table.py", script)
+    (tmp_path / "benches").mkdir()
+    result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "typ_1p20V_27C.txt has no trim verdict" in result.stderr
+    assert not (tmp_path / "benches" / "trim.spice").exists()
 
 
 def test_the_project_table_is_written_from_its_records():

@@ -81,7 +81,8 @@ def test_pulse_command_reads_signoff_dir(tmp_path, pulse_file):
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(["peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
                                     "peak_margin_ghz", "drv_pulses", "tosc_margin_ps", "stage_delay_ps",
-                                    "en_margin_ps", "drv_width_ps"])
+                                    "en_margin_ps", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v",
+                                    "set_delay_td", "clear_delay_td"])
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in result.stdout.splitlines())
 
 
@@ -103,6 +104,7 @@ def garble(path):
 ])
 def test_command_fails_on_a_damaged_file(tmp_path, script, damage, message):
     time, columns = pulse_record()
+    columns["vgate"] = np.full_like(time, 0.4)
     path = write(tmp_path / "wave.txt", time, columns)
     damage(path)
 

@@ -1,0 +1,55 @@
+import pytest
+
+from conftest import root
+from model import datasheet_tables
+
+cases = root / "tests" / "cases" / "datasheet"
+
+
+def cells(name):
+    """The row's cells at the four corners, from the fake report."""
+    corners, specs = datasheet_tables.limits(root / "signoff" / "pigeon_chirp.limits.toml")
+    spec = [spec for spec in specs if spec["name"] == name]
+    lines = datasheet_tables.table(corners, spec, datasheet_tables.values(cases / "values.csv"), "rows")
+    return [line.removeprefix("     - ") for line in lines[-1 - len(corners):-1]]
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("spectral_peak", ["6.35", "5.26 unmet", "not measured", "6.44"]),
+    ("wakeup_timing", ["not measured"] * 4),
+    ("average_power", ["not measured", "", "", ""]),
+    ("idle_current", ["", "", "", "1.9 (temp=85)"]),
+    ("function", ["0"] * 4),
+])
+def test_a_missing_figure_is_not_measured(name, expected):
+    assert cells(name) == expected
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("spectral_peak_mismatch", "6.31 to 6.4 (3 of 8 samples, too few)"),
+    ("bandwidth_10db_mismatch", "6.94 to 7.14 (8 samples)"),
+    ("amplitude_mismatch", "not measured"),
+])
+def test_a_mismatch_row_with_too_few_samples_is_flagged(name, expected):
+    assert cells(name) == [expected, "", "", ""]
+
+
+def test_a_design_figure_missing_from_a_log_is_not_measured():
+    corners = ["typ_1p20V_27C", "fast_1p32V_m40C"]
+    lines = datasheet_tables.design_table(corners, cases / "pulse", "post.log", datasheet_tables.pulse_figures, "drv")
+    rows = "\n".join(lines).split("   * - ")[2:]
+    typical, fast = ([line.removeprefix("     - ") for line in row.splitlines()[1:]] for row in rows)
+    assert typical == ["35.6", "1", "88.1", "31.2", "42.5", "197", "3.27", "not measured", "not measured"]
+    assert fast == ["not measured"] * len(datasheet_tables.pulse_figures)
+
+
+def test_a_figure_printed_twice_is_refused(tmp_path):
+    (tmp_path / "typ_1p20V_27C").mkdir()
+    (tmp_path / "typ_1p20V_27C" / "post.log").write_text("stage_delay_ps = 35.6\nstage_delay_ps = 36.0\n")
+    with pytest.raises(SystemExit, match="prints stage_delay_ps 2 times"):
+        datasheet_tables.design_table(["typ_1p20V_27C"], tmp_path, "post.log", datasheet_tables.pulse_figures, "drv")
+
+
+def test_a_missing_log_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="post.log is missing"):
+        datasheet_tables.design_table(["typ_1p20V_27C"], tmp_path, "post.log", datasheet_tables.pulse_figures, "drv")
