@@ -17,12 +17,8 @@ rtosc tosc_src tosc 1k
 vctrl vctrl_src 0 {vctrl_volts}
 rctrl vctrl_src vctrl 10k
 
-* replica of the ring's tuned header and footer, copied by hand from netlist/ring.spice,
-* since the ring subcircuit has no ports for them
-xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144
-xm6f vr 0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xrg vctrl vgate 0 rppd w=0.5u l=2u b=0
-xcg vdd vgate cap_cmim w=8u l=8u
+* the ring's own tuned header, and a replica of its footer
+xheader vctrl vr vdd 0 ring_header
 xm4 vg tosc 0 0 sg13_lv_nmos w=192u l=0.13u ng=96
 
 * stage three drives osc from n2, which stage two holds at its self-bias point through rosc2,

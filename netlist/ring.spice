@@ -3,6 +3,13 @@ xn out in vg vss sg13_lv_nmos w=48u l=0.13u ng=24        ; fanout near two with 
 xp out in vr vdd sg13_lv_pmos w=96u l=0.13u ng=48        ; twice the nmos for a mid-rail trip
 .ends ring_stage
 
+.subckt ring_header vctrl vr vdd vss
+xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
+xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
+xrg vctrl vgate vss rppd w=0.5u l=2u b=0                 ; about 1 kohm, low so the gate recharges between bursts from vctrl's own source
+xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
+.ends ring_header
+
 .subckt ring tosc vctrl osc n2 vdd vss
 
 * three equal stages on vr and the footer node vg
@@ -26,8 +33,5 @@ xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; drives the gate o
 xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
 * tuned header
-xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
-xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
-xrg vctrl vgate vss rppd w=0.5u l=2u b=0                 ; about 1 kohm, low so the gate recharges between bursts from vctrl's own source
-xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
+xheader vctrl vr vdd vss ring_header
 .ends ring

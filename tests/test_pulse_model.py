@@ -96,11 +96,19 @@ def test_thinned_replay_stays_within_its_tolerance():
 
 def test_ring_replica_takes_its_sizes_from_the_ring():
     ring = (root / "netlist" / "ring.spice").read_text().splitlines()
-    for line in pulse_model.ring_devices("xrg", "xm6", "xrosc3"):
+    for line in pulse_model.ring_devices("xm4", "xrosc2", "xrosc3"):
         drawn = next(entry for entry in ring if entry.startswith(line.split()[0] + " "))
         assert drawn.split(";")[0].split() == line.split()
 
 
 def test_ring_replica_without_a_device_fails():
     with pytest.raises(MeasureError, match="xnothing"):
-        pulse_model.ring_devices("xm6", "xnothing")
+        pulse_model.ring_devices("xm4", "xnothing")
+
+
+def test_noise_deck_uses_the_ring_header(monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TRIM", "0")):
+        monkeypatch.setenv(name, value)
+    deck = pulse_model.noise_deck(50e-15)
+    assert "xheader vctrl vr vdd vss ring_header" in deck.splitlines()
+    assert not any(line.startswith(("xm6 ", "xrg ", "xcg ")) for line in deck.splitlines())
