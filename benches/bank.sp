@@ -12,14 +12,22 @@ pigeon-chirp enabling pulse width over the bank codes
 vtrain trig_drive wake_drive pulse(0 {vdd} {first} 100p 100p {period/2 - 100p} {period} 4)
 vwake wake_drive 0 pulse(0 {vdd} {wake_edge} 100p 100p {period/2 - 100p} 10u)
 
-* the coarse step serves the idle span; error control resolves the pulses
-.tran 1n {wake_edge + 3n}
+* error control resolves the pulses, and the idle span takes steps of up to 50 ns
+.tran 1n {wake_edge + 3n} 0 50n
+.options klu
 .save v(xdut.tosc) v(trig_drive) v(vdd_pin)
+
+* spans of the two measured triggers, each from 1 ns before it
+.csparam train_fine = {first + 3*period - 1n}
+.csparam train_done = {first + 4*period}
+.csparam wake_fine = {wake_edge - 1n}
 
 .control
 setplot const
 let width_train = vector(4)
 let width_idle = vector(4)
+let fine = $reltol
+let coarse = 10 * fine
 
 foreach code 0 1 2 3
   let d1_bit = $code - 2 * floor($code / 2)
@@ -27,7 +35,22 @@ foreach code 0 1 2 3
   alterparam d1_level = {vdd * $&d1_bit}
   alterparam d2_level = {vdd * $&d2_bit}
   reset
+
+  * the three leading triggers and the idle span only set the history, so they run at ten times the reltol
+  option reltol=$&coarse
+  stop when time = $&train_fine
   run
+  delete all
+  option reltol=$&fine
+  stop when time = $&train_done
+  resume
+  delete all
+  option reltol=$&coarse
+  stop when time = $&wake_fine
+  resume
+  delete all
+  option reltol=$&fine
+  resume
 
   * widths of the 4th train pulse and of the pulse after idle
   * each must rise before its own trigger falls, and a width left at -1 was not measured
