@@ -85,6 +85,22 @@ def model_psd(run, path):
     save(figure, path)
 
 
+def filter_response(run, path):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in corners:
+        table = run_folder(run, "model", corner) / "model_filter.csv"
+        frequency, response = columns(table, ("frequency_ghz", "response_db"))
+        shown = frequency <= 14
+        axis.plot(frequency[shown], response[shown], label=corner, linewidth=1)
+    axis.axvspan(3.1, 10.6, color="grey", alpha=0.15)
+    axis.set_ylim(-40, 0)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("OUT over DRV (dB)")
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(True)
+    save(figure, path)
+
+
 def peak_over_vctrl(path):
     figure, axes = plt.subplots(2, 2, figsize=(7, 5), sharex=True, sharey=True)
     for axis, corner in zip(axes.flat, corners):
@@ -155,6 +171,7 @@ def main():
 
     burst(run, doc / "burst_corners.png")
     model_psd(run, doc / "model_psd.png")
+    filter_response(run, doc / "filter_response.png")
     peak_over_vctrl(doc / "peak_over_vctrl.png")
     tosc_over_codes(run, doc / "tosc_codes.png")
 

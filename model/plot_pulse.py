@@ -18,7 +18,7 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_pulse.py PULSE_TXT PNG")
     try:
-        waveform = read(sys.argv[1], measure_pulse.columns)
+        waveform = read(sys.argv[1], measure_pulse.columns + ["s1"])
         supply = np.median(waveform["vddi"])
         start = measure_pulse.burst_start(waveform.time, waveform["trig"], supply)
     except MeasureError as error:
@@ -29,8 +29,8 @@ def main():
                                              measure_pulse.resolution)
     level = 20 * np.log10(np.abs(transform) / np.abs(transform).max())
 
-    nodes = ["trig", "tosc", "osc", "en", "drv"]
-    figure, axes = plt.subplots(len(nodes) + 2, 1, figsize=(6, 9),
+    nodes = ["trig", "tosc", "osc", "n2", "en", "s1", "drv"]
+    figure, axes = plt.subplots(len(nodes) + 2, 1, figsize=(6, 11),
                                 gridspec_kw={"height_ratios": [1] * len(nodes) + [2, 3]})
     shown = (time >= start - 0.2e-9) & (time <= start + 1.5e-9)
     for axis, name in zip(axes, nodes):

@@ -230,7 +230,7 @@ def ring_devices(*names):
 
 def noise_deck(wire):
     """Stage two of the ring at its switching point, self-biased through rosc2 and loaded by stage three and the
-    drawn wiring of n2, on a replica of the ring's header and footer; a lone rppd beside it checks that the
+    drawn wiring of n2, on the ring's own header subcircuit and a replica of its footer; a lone rppd beside it checks that the
     resistor model makes thermal noise."""
     lines = corner_preamble("noise of a ring stage at its switching point")
     lines += includes(root / "netlist" / "ring.spice")
@@ -242,7 +242,8 @@ def noise_deck(wire):
         "vctrl vctrl_src 0 {vctrl_volts} ac 1",
         "rctrl vctrl_src vctrl 10k",
         "vvss vss 0 0",
-        *ring_devices("xm6", "xm6f", "xrg", "xcg", "xm4", "xrosc2", "xrosc3"),
+        "xheader vctrl vr vdd vss ring_header",
+        *ring_devices("xm4", "xrosc2", "xrosc3"),
         "xstage1 one_in one_out vr vg vdd vss ring_stage",
         ring_devices("xrosc2")[0].replace("xrosc2 n1 n2", "xrone one_in one_out", 1),
         "xstage2 n1 n2 vr vg vdd vss ring_stage",
@@ -543,6 +544,8 @@ def main():
 
         # model out: drv through H(f)
         response = transfer(frequency, table, "h_re", "h_im")
+        magnitude = np.abs(table["h_re"] + 1j * table["h_im"])
+        filter_peak = frequency[np.argmax(magnitude)]
         bonded = transfer(frequency, table, "bond_re", "bond_im")
         time = core.time + shift
         model_time, model_out = filtered(time, core["drv"], response)
@@ -570,6 +573,7 @@ def main():
             ("stage_delay_ps", stage_delay * 1e12),
             ("ring_start_ps", ring_start * 1e12),
             ("drv_width_ps", (drv_fall - drv_rise) * 1e12),
+            ("filter_peak_ghz", filter_peak / 1e9),
             ("stage_noise_uv", stage_noise * 1e6),
             ("rppd_noise_ratio", rppd_ratio),
             ("jitter_rms_ps", jitter * 1e12),
@@ -590,6 +594,8 @@ def main():
     # tables for the datasheet's plots
     write_csv(folder / "model_psd.csv", ["frequency_ghz", "psd_dbm_mhz", "psd_bond_wire_dbm_mhz"],
               [centers / 1e9, psd, psd_bonded])
+    write_csv(folder / "model_filter.csv", ["frequency_ghz", "response_db"],
+              [frequency / 1e9, 20 * np.log10(np.maximum(magnitude, 1e-12))])
     write_csv(folder / "model_out.csv", ["time_ns", "out_mv", "out_bond_wire_mv"],
               [model_time * 1e9, model_out * 1e3, bonded_out * 1e3])
 

@@ -1,12 +1,12 @@
 .subckt filter drv out vss
 
-* source termination, stage two alone is 15 to 45 ohm over corners
-xrs drv drv_series vss rppd w=10u l=1u b=0
+* source termination
+xrs drv drv_series vss rppd w=10u l=1.35u b=0             ; about 35 ohm, keeps the fast corner's line psd under the trim bound
 
-* third-order butterworth high-pass near 6.5 ghz in 50 ohm
-xc1 drv_series mid cap_cmim w=18u l=18u                        ; about 0.49 pf, 1 over omega r
-xl mid vss inductor lval=0.61n                          ; r over 2 omega
-xc2 out mid cap_cmim w=18u l=18u                        ; top plate on the pad side
+* selective third-order high-pass, so the filter rather than the pulse's shape sets the peak
+xc1 drv_series mid cap_cmim w=11.5u l=11.5u               ; about 0.20 pf
+xl mid vss inductor lval=1.8n                             ; response peak near 7.2 ghz, burst peak near 6.3 ghz for a 100 ps pulse
+xc2 out mid cap_cmim w=10u l=10u                          ; about 0.15 pf, top plate on the pad side
 
 * wire loads
 xcwm mid vss cparasitic c=10f
