@@ -41,9 +41,10 @@ CORNER ?= $(TYPICAL)
 TRIM_RUN = build/signoff/trim.$(CORNER)
 trim: layout
 	@status=0; $(SIGNOFF) sim signoff/pigeon_chirp.toml trim --corner $(CORNER) --samples 0 --out $(TRIM_RUN) || status=$$?; \
+	test -f $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv || { echo "make trim: the search left no grid, so results/trim keeps its records" >&2; exit 1; }; \
 	mkdir -p results/trim; \
 	cp $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv; \
-	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|en_margin|monotonic_span)\w* = |no point meets' \
+	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|en_margin|set_delay|clear_delay|monotonic_span)\w* = |no point meets' \
 	  $(TRIM_RUN)/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt; \
 	$(PYTHON) model/trim_table.py || status=1; \
 	exit $$status
@@ -55,7 +56,7 @@ rechoose:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: install layout rtl
-	results/crossings/run.sh
+	@status=0; results/crossings/run.sh || status=1; results/crossings/fixed_rows.sh || status=1; exit $$status
 
 # drawn core, rebuilt on every call since it takes a second
 layout:

@@ -24,16 +24,30 @@ peak_target_ghz = 6.25
 # peaks this much farther from 6.25 GHz than the nearest count as equal, so the shortest tosc wins among them
 peak_step_ghz = 0.05
 peak_margin_min_ghz = 0.4
+
+# the specification's own limits, which a rejected row should still meet where any point does
+specification_bandwidth_ghz = 3.0
+specification_amplitude_mv = 120
+specification_psd_dbm = -41.3
 bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
-amplitude_min_mv = 120
+amplitude_min_mv = 150
 monotonic_width_ps = 115
 
+# enable delays in stage delays, half a td inside the windows of -0.5 to 2.5 td and 0.5 to 3.5 td
+set_window_td = (0.0, 2.0)
+clear_window_td = (1.0, 3.0)
+
 fields = ["vctrl", "code", "peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
-          "drv_pulses", "drv_width_ps", "tosc_width_ps", "tosc_margin_ps", "stage_delay_ps", "en_margin_ps", "rejected",
-          "failure"]
+          "drv_pulses", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v", "tosc_width_ps", "tosc_margin_ps",
+          "stage_delay_ps", "en_margin_ps", "set_delay_td", "clear_delay_td", "rejected", "failure"]
 chosen_figures = ["peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
-                  "drv_pulses", "drv_width_ps", "tosc_margin_ps", "stage_delay_ps", "en_margin_ps"]
+                  "drv_pulses", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v", "tosc_margin_ps",
+                  "stage_delay_ps", "en_margin_ps", "set_delay_td", "clear_delay_td"]
+
+# figures that the rules read; a point without one is rejected for it
+ruled_figures = ["drv_pulses", "tosc_margin_ps", "stage_delay_ps", "set_delay_td", "clear_delay_td", "peak_ghz",
+                 "bw10_ghz", "vpp_mv", "psd_line_dbm_mhz"]
 
 
 class SimulationError(Exception):
@@ -121,22 +135,63 @@ def simulate(vctrl, code, startup):
     return point
 
 
-def rejections(point):
-    """Why a point misses the trim rules, empty when it meets them all."""
+def rejections(point, points=()):
+    """Why a point misses the trim rules, empty when it meets them all. points is the grid, whose VCTRL
+    neighbours of the point must meet the enable rule too."""
     if "failure" in point:
         return [f"measure failed: {point['failure']}"]
-    checks = [
-        (point["drv_pulses"] != 1, f"{point['drv_pulses']:g} drv pulses"),
-        (point["tosc_margin_ps"] < point["stage_delay_ps"],
-         f"tosc margin {point['tosc_margin_ps']:.1f} ps under one stage delay of {point['stage_delay_ps']:.1f} ps"),
-        (point["peak_margin_ghz"] < peak_margin_min_ghz,
-         f"peak {point['peak_ghz']:.3f} GHz within {peak_margin_min_ghz} GHz of a limit"),
-        (point["bw10_ghz"] < bandwidth_min_ghz, f"bandwidth {point['bw10_ghz']:.2f} GHz under {bandwidth_min_ghz}"),
-        (point["psd_line_dbm_mhz"] > psd_max_dbm,
-         f"line psd {point['psd_line_dbm_mhz']:.2f} dBm/MHz above {psd_max_dbm}"),
-        (point["vpp_mv"] < amplitude_min_mv, f"peak-to-peak {point['vpp_mv']:.1f} mV under {amplitude_min_mv}"),
-    ]
-    return [reason for failed, reason in checks if failed]
+    reasons = [f"no {name} recorded" for name in ruled_figures if name not in point]
+
+    def has(*names):
+        return all(name in point for name in names)
+
+    if has("drv_pulses") and point["drv_pulses"] != 1:
+        reasons.append(f"{point['drv_pulses']:g} drv pulses")
+    if has("tosc_margin_ps", "stage_delay_ps") and point["tosc_margin_ps"] < point["stage_delay_ps"]:
+        reasons.append(f"tosc margin {point['tosc_margin_ps']:.1f} ps under one stage delay of "
+                       f"{point['stage_delay_ps']:.1f} ps")
+    reasons += enable_misses(point)
+    if has("peak_ghz") and peak_margin(point) < peak_margin_min_ghz:
+        reasons.append(peak_reason(point))
+    if has("bw10_ghz") and point["bw10_ghz"] < bandwidth_min_ghz:
+        reasons.append(f"bandwidth {point['bw10_ghz']:.2f} GHz under {bandwidth_min_ghz}")
+    if has("psd_line_dbm_mhz") and point["psd_line_dbm_mhz"] > psd_max_dbm:
+        reasons.append(f"line psd {point['psd_line_dbm_mhz']:.2f} dBm/MHz above {psd_max_dbm}")
+    if has("vpp_mv") and point["vpp_mv"] < amplitude_min_mv:
+        reasons.append(f"peak-to-peak {point['vpp_mv']:.1f} mV under {amplitude_min_mv}")
+
+    # the enable rule holds at the vctrl steps either side too
+    for neighbour in neighbours(point, points):
+        judged = "failure" not in neighbour and all(name in neighbour for name in ("set_delay_td", "clear_delay_td"))
+        if not judged or enable_misses(neighbour):
+            reasons.append(f"vctrl neighbour {neighbour['vctrl']:.3f} V misses the enable rule")
+    return reasons
+
+
+def enable_misses(point):
+    misses = []
+    for name, label, (low, high) in (("set_delay_td", "set", set_window_td),
+                                     ("clear_delay_td", "clear", clear_window_td)):
+        if name in point and not low <= point[name] <= high:
+            misses.append(f"{label} delay {point[name]:.2f} td outside {low:g} to {high:g} td")
+    return misses
+
+
+def neighbours(point, points):
+    """The points of the same code one VCTRL step either side, where the grid has them."""
+    return [other for other in points if other["code"] == point["code"]
+            and abs(abs(other["vctrl"] - point["vctrl"]) - vctrl_step) < 1e-6]
+
+
+def peak_margin(point):
+    return measure_pulse.peak_margin(point["peak_ghz"] * 1e9) / 1e9
+
+
+def peak_reason(point):
+    low, high = (limit / 1e9 for limit in measure_pulse.peak_limits)
+    if peak_margin(point) < 0:
+        return f"peak {point['peak_ghz']:.3f} GHz outside the limits of {low:g} to {high:g} GHz"
+    return f"peak {point['peak_ghz']:.3f} GHz within {peak_margin_min_ghz} GHz of a limit"
 
 
 def distance(point):
@@ -146,7 +201,7 @@ def distance(point):
 def choose(points):
     """The accepted point nearest 6.25 GHz, except that a smaller code wins when its peak lies within 50 MHz of
     that distance; then the nearest and the lowest VCTRL. None if no point is accepted."""
-    accepted = [point for point in points if not rejections(point)]
+    accepted = [point for point in points if not rejections(point, points)]
     if not accepted:
         return None
     nearest = min(distance(point) for point in accepted)
@@ -154,9 +209,29 @@ def choose(points):
     return min(equals, key=lambda point: (point["code"], distance(point), point["vctrl"]))
 
 
+def specification_misses(point):
+    """The specification's own limits that a point misses (one pulse, peak, band, amplitude, line psd), which the
+    trim rules tighten; a figure that was not recorded counts as missed."""
+    limits = (("drv_pulses", lambda value: value == 1),
+              ("peak_ghz", lambda value: measure_pulse.peak_limits[0] <= value * 1e9 <= measure_pulse.peak_limits[1]),
+              ("bw10_ghz", lambda value: value >= specification_bandwidth_ghz),
+              ("vpp_mv", lambda value: value >= specification_amplitude_mv),
+              ("psd_line_dbm_mhz", lambda value: value <= specification_psd_dbm))
+    return sum(1 for name, met in limits if name not in point or not met(point[name]))
+
+
 def best_rejected(points):
-    """The point with the fewest reasons to reject it, then the one nearest 6.25 GHz."""
-    return min(points, key=lambda point: (len(rejections(point)), distance(point), point["code"], point["vctrl"]))
+    """A measured point before a failed one, then the points that miss the fewest of the specification's own
+    limits, then those with the fewest reasons to reject them; among these the one nearest 6.25 GHz, except that a
+    smaller code wins within 50 MHz of that distance, as in choose."""
+    def standing(point):
+        return ("failure" in point, specification_misses(point), len(rejections(point, points)))
+
+    best = min(standing(point) for point in points)
+    level = [point for point in points if standing(point) == best]
+    nearest = min(distance(point) for point in level)
+    equals = [point for point in level if distance(point) <= nearest + peak_step_ghz]
+    return min(equals, key=lambda point: (point["code"], distance(point), point["vctrl"]))
 
 
 def monotonic_span(points):
@@ -165,7 +240,8 @@ def monotonic_span(points):
     the lower VCTRL counts."""
     longest, run = [], []
     for point in sorted(points, key=lambda point: point["vctrl"]):
-        if "failure" in point or point["drv_pulses"] != 1 or point["drv_width_ps"] >= monotonic_width_ps:
+        if (point.get("drv_pulses") != 1 or point.get("drv_width_ps", math.inf) >= monotonic_width_ps
+                or "peak_ghz" not in point):
             run = []
             continue
         run = run + [point]
@@ -186,7 +262,7 @@ def write_grid(points, path):
         writer = csv.DictWriter(table, fields)
         writer.writeheader()
         for point in points:
-            writer.writerow({**point, "rejected": "; ".join(rejections(point))})
+            writer.writerow({**point, "rejected": "; ".join(rejections(point, points))})
 
 
 def main():
@@ -256,7 +332,9 @@ def report(points):
     if not met:
         chosen = best_rejected(points)
         print(f"trim_search.py: no point meets the trim rules; the best, vctrl {chosen['vctrl']:.3f} V "
-              f"code {chosen['code']}, is rejected for: {'; '.join(rejections(chosen))}", file=sys.stderr)
+              f"code {chosen['code']}, is rejected for: {'; '.join(rejections(chosen, points))}", file=sys.stderr)
+    if "tosc_width_ps" not in chosen:
+        sys.exit("trim_search.py: no point of the grid has a tosc width, so there is no row to give")
     print(f"trim_rules_met = {int(met)}")
     print(f"trim_vctrl = {chosen['vctrl']:.4f}")
     print(f"trim_code = {chosen['code']}")

@@ -1,17 +1,22 @@
+import csv
 import random
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from model import trim_search
+from conftest import pulse_record, root, write
+from model import measure_pulse, trim_search, trim_table
 from model.trim_search import SimulationError, best_rejected, choose, monotonic_span, rejections, vctrl_points
+from model.waveform import read
 
 
 def point(vctrl=0.5, code=1, peak=6.3, **figures):
     values = {"vctrl": vctrl, "code": code, "peak_ghz": peak, "peak_margin_ghz": min(peak - 5.5, 7.0 - peak),
               "bw10_ghz": 5.0, "vpp_mv": 200.0, "duration_ns": 0.4, "psd_line_dbm_mhz": -45.0, "drv_pulses": 1,
-              "drv_width_ps": 100.0, "tosc_width_ps": 700.0, "tosc_margin_ps": 120.0, "stage_delay_ps": 48.0}
+              "drv_width_ps": 100.0, "tosc_width_ps": 700.0, "tosc_margin_ps": 120.0, "stage_delay_ps": 48.0,
+              "set_delay_td": 1.0, "clear_delay_td": 2.0}
     return {**values, **figures}
 
 
@@ -20,11 +25,17 @@ def point(vctrl=0.5, code=1, peak=6.3, **figures):
     ({"drv_pulses": 2}, "2 drv pulses"),
     ({"tosc_margin_ps": 47.9}, "tosc margin 47.9 ps under one stage delay of 48.0 ps"),
     ({"tosc_margin_ps": -10.0}, "tosc margin -10.0 ps under one stage delay of 48.0 ps"),
+    ({"set_delay_td": -0.01}, "set delay -0.01 td outside 0 to 2 td"),
+    ({"set_delay_td": 2.01}, "set delay 2.01 td outside 0 to 2 td"),
+    ({"clear_delay_td": 0.99}, "clear delay 0.99 td outside 1 to 3 td"),
+    ({"clear_delay_td": 3.01}, "clear delay 3.01 td outside 1 to 3 td"),
     ({"peak": 5.89}, "peak 5.890 GHz within 0.4 GHz of a limit"),
     ({"peak": 6.61}, "peak 6.610 GHz within 0.4 GHz of a limit"),
+    ({"peak": 5.26}, "peak 5.260 GHz outside the limits of 5.5 to 7 GHz"),
+    ({"peak": 7.34}, "peak 7.340 GHz outside the limits of 5.5 to 7 GHz"),
     ({"bw10_ghz": 3.99}, "bandwidth 3.99 GHz under 4.0"),
     ({"psd_line_dbm_mhz": -43.2}, "line psd -43.20 dBm/MHz above -43.3"),
-    ({"vpp_mv": 119.9}, "peak-to-peak 119.9 mV under 120"),
+    ({"vpp_mv": 149.9}, "peak-to-peak 149.9 mV under 150"),
 ])
 def test_each_rule_rejects(figures, reason):
     assert rejections(point(**figures)) == [reason]
@@ -37,7 +48,11 @@ def test_each_rule_rejects(figures, reason):
     {"peak": 6.59},
     {"bw10_ghz": 4.0},
     {"psd_line_dbm_mhz": -43.3},
-    {"vpp_mv": 120.0},
+    {"vpp_mv": 150.0},
+    {"set_delay_td": 0.0},
+    {"set_delay_td": 2.0},
+    {"clear_delay_td": 1.0},
+    {"clear_delay_td": 3.0},
 ])
 def test_points_on_the_limits_are_accepted(figures):
     assert rejections(point(**figures)) == []
@@ -50,7 +65,47 @@ def test_a_failed_measure_is_rejected():
 
 
 def test_every_reason_is_given():
-    assert len(rejections(point(drv_pulses=2, bw10_ghz=3.0, psd_line_dbm_mhz=-40.0))) == 3
+    assert len(rejections(point(drv_pulses=2, bw10_ghz=3.0, psd_line_dbm_mhz=-40.0, set_delay_td=2.5))) == 4
+
+
+def test_a_missing_figure_is_a_reason():
+    # a grid recorded before the enable delays were measured
+    old = point(peak=5.3)
+    del old["set_delay_td"], old["clear_delay_td"]
+    assert rejections(old) == ["no set_delay_td recorded", "no clear_delay_td recorded",
+                               "peak 5.300 GHz outside the limits of 5.5 to 7 GHz"]
+
+
+@pytest.mark.parametrize("neighbour", [
+    {"set_delay_td": 2.2},
+    {"clear_delay_td": 0.8},
+    {"failure": "drv makes 2 pulses through mid-supply within tosc and the 200 ps after it, not one"},
+])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_a_neighbour_that_misses_the_enable_rule_rejects_the_point(neighbour, side):
+    points = [point(vctrl=0.5), point(vctrl=0.45), point(vctrl=0.55)]
+    points[1 if side < 0 else 2].update(neighbour)
+    assert rejections(points[0], points) == [f"vctrl neighbour {0.5 + 0.05 * side:.3f} V misses the enable rule"]
+    assert choose(points)["vctrl"] == 0.5 - 0.05 * side
+
+
+def test_neighbours_are_one_step_and_the_same_code():
+    points = [point(vctrl=0.5), point(vctrl=0.4, set_delay_td=2.2), point(vctrl=0.45, code=2, set_delay_td=2.2),
+              point(vctrl=0.55, clear_delay_td=3.2)]
+    assert rejections(points[0], points) == ["vctrl neighbour 0.550 V misses the enable rule"]
+    # the grid's first point has one neighbour only
+    assert rejections(point(vctrl=0.0), [point(vctrl=0.0), point(vctrl=0.05)]) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_neighbour_moves_the_choice(reverse):
+    # 6.25 GHz at 0.5 V would win, but its neighbour at 0.55 V sets en too late
+    points = [point(vctrl=0.45, peak=6.20), point(vctrl=0.5, peak=6.25), point(vctrl=0.55, peak=6.30, set_delay_td=2.3),
+              point(vctrl=0.5, code=2, peak=6.32)]
+    if reverse:
+        points.reverse()
+    chosen = choose(points)
+    assert (chosen["vctrl"], chosen["code"]) == (0.45, 1)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -96,6 +151,49 @@ def test_best_rejected_point_has_fewest_reasons_then_is_nearest(reverse):
     assert choose(points) is None
     best = best_rejected(points)
     assert (best["vctrl"], best["code"]) == (0.3, 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_rejected_point_meets_the_specification_first(reverse):
+    # slow_1p08V_m40C: the point at 0.55 V misses only two trim rules but lies outside the specification's peak
+    # and amplitude limits, while the one at 0.2 V misses three trim rules and meets every limit
+    points = [point(vctrl=0.2, code=3, peak=6.26, vpp_mv=144.2, set_delay_td=3.17, clear_delay_td=5.60),
+              point(vctrl=0.55, code=3, peak=5.30, vpp_mv=101.2)]
+    if reverse:
+        points.reverse()
+    assert len(rejections(points[0], points)) != len(rejections(points[1], points))
+    assert best_rejected(points)["vctrl"] == 0.2
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_rejected_point_takes_the_smaller_code_among_equal_peaks(reverse):
+    # typ_1p20V_27C: code 2 lies 8 MHz nearer 6.25 GHz than code 1 at the same VCTRL, but the longer TOSC
+    # costs energy, and a code 1 point 60 MHz farther is not its equal
+    points = [point(vctrl=0.55, code=2, peak=6.207, set_delay_td=2.67), point(vctrl=0.55, code=1, peak=6.199,
+              set_delay_td=2.67), point(vctrl=0.6, code=0, peak=6.147, set_delay_td=2.44)]
+    if reverse:
+        points.reverse()
+    best = best_rejected(points)
+    assert (best["vctrl"], best["code"]) == (0.55, 1)
+
+
+@pytest.mark.parametrize("figures", [
+    {"drv_pulses": 2}, {"peak": 5.49}, {"peak": 7.01}, {"bw10_ghz": 2.99}, {"vpp_mv": 119.9},
+    {"psd_line_dbm_mhz": -41.2},
+])
+def test_each_specification_limit_counts(figures):
+    assert trim_search.specification_misses(point(**figures)) == 1
+    assert trim_search.specification_misses(point()) == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_failed_point_is_never_the_best_rejected(reverse):
+    # one reason against three, but a failed point has no figures to give the trim row
+    points = [point(vctrl=0.1, code=0, drv_pulses=2, bw10_ghz=3.0, vpp_mv=140.0),
+              {"vctrl": 0.4, "code": 0, "failure": "drv makes 2 pulses through mid-supply"}]
+    if reverse:
+        points.reverse()
+    assert best_rejected(points)["vctrl"] == 0.1
 
 
 def sweep(peaks, widths=None):
@@ -159,7 +257,7 @@ def test_missing_spice_init_fails(tmp_path, monkeypatch):
         trim_search.spice_init()
 
 
-def run_search(tmp_path, monkeypatch, figures):
+def run_search(tmp_path, monkeypatch, figures, simulate=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         monkeypatch.setenv(name, str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -167,8 +265,8 @@ def run_search(tmp_path, monkeypatch, figures):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setattr("sys.argv", ["trim_search.py"])
-    monkeypatch.setattr(trim_search, "simulate",
-                        lambda vctrl, code, startup: point(vctrl=vctrl, code=code, **figures(vctrl, code)))
+    monkeypatch.setattr(trim_search, "simulate", simulate or (
+        lambda vctrl, code, startup: point(vctrl=vctrl, code=code, **figures(vctrl, code))))
     trim_search.main()
 
 
@@ -206,14 +304,80 @@ def test_a_point_where_ngspice_stops_is_rejected(tmp_path, monkeypatch):
 
 
 def test_search_where_ngspice_stops_everywhere_fails(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="ngspice failed at every point"):
+        run_search(tmp_path, monkeypatch, None, lambda vctrl, code, startup: {
+            "vctrl": vctrl, "code": code, "failure": "ngspice failed (Error)"})
+
+
+def test_search_names_a_peak_outside_the_limits(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run_search(tmp_path, monkeypatch, lambda vctrl, code: {"peak": 5.26 - 0.1 * code - vctrl})
+    assert stop.value.code == 1
+    error = capsys.readouterr().err
+    assert "the best, vctrl 0.000 V code 0, is rejected for: peak 5.260 GHz outside the limits of 5.5 to 7 GHz" in error
+    assert "within" not in error
+
+
+def test_search_records_the_new_figures(tmp_path, monkeypatch, capsys):
+    run_search(tmp_path, monkeypatch, lambda vctrl, code: {"peak": 6.25, "drv_rise_ps": 31.0, "drv_fall_ps": 42.0,
+                                                           "set_delay_td": 0.5 + code, "clear_delay_td": 1.5})
+    with open(tmp_path / "trim_grid.csv", newline="") as table:
+        rows = list(csv.DictReader(table))
+    assert [float(row["set_delay_td"]) for row in rows if row["vctrl"] == "0.0"] == [0.5, 1.5, 2.5, 3.5]
+    assert {row["rejected"] for row in rows if row["code"] in ("2", "3")} == {
+        "set delay 2.50 td outside 0 to 2 td; vctrl neighbour 0.050 V misses the enable rule",
+        "set delay 2.50 td outside 0 to 2 td; vctrl neighbour 0.000 V misses the enable rule",
+        "set delay 3.50 td outside 0 to 2 td; vctrl neighbour 0.050 V misses the enable rule",
+        "set delay 3.50 td outside 0 to 2 td; vctrl neighbour 0.000 V misses the enable rule"}
+    assert {(row["drv_rise_ps"], row["drv_fall_ps"], row["clear_delay_td"]) for row in rows} == {("31.0", "42.0", "1.5")}
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "monotonic" not in line)
+    assert (printed["set_delay_td"], printed["clear_delay_td"], printed["drv_rise_ps"]) == ("0.5000", "1.5000", "31.0000")
+
+
+def test_every_figure_of_the_pulse_measure_has_a_column(tmp_path):
+    time, signals = pulse_record()
+    figures = measure_pulse.measure(read(write(tmp_path / "pulse.txt", time, signals), measure_pulse.columns))
+    assert {name for name, _ in figures} <= set(trim_search.fields)
+
+
+@pytest.mark.parametrize("drv, reason", [
+    ([(1.38e-9, 100e-12), (1.6e-9, 60e-12)], "drv makes 2 pulses"),
+    ([], "drv makes 0 pulses"),
+])
+def test_a_point_whose_measure_fails_is_rejected_with_its_reason(tmp_path, monkeypatch, drv, reason):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.05")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setattr("sys.argv", ["trim_search.py"])
-    monkeypatch.setattr(trim_search, "simulate",
-                        lambda vctrl, code, startup: {"vctrl": vctrl, "code": code, "failure": "ngspice failed (Error)"})
-    with pytest.raises(SystemExit, match="ngspice failed at every point"):
+
+    def ngspice(command, cwd, **options):
+        write(cwd / "pulse.txt", *pulse_record(drv=drv))
+        return subprocess.CompletedProcess(command, 0, stdout="", stderr="")
+
+    monkeypatch.setattr(trim_search.subprocess, "run", ngspice)
+    failed = trim_search.simulate(0.3, 2, "set num_threads=1\n")
+    assert reason in failed["failure"]
+    assert rejections(failed) == [f"measure failed: {failed['failure']}"]
+
+
+def test_search_where_no_point_is_measured_fails(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="no point of the grid has a tosc width"):
+        run_search(tmp_path, monkeypatch, None, lambda vctrl, code, startup: {
+            "vctrl": vctrl, "code": code, "failure": "drv makes 0 pulses"})
+
+
+@pytest.mark.parametrize("corner", trim_table.corners)
+def test_rechoose_from_a_grid_recorded_without_the_enable_delays(tmp_path, monkeypatch, capsys, corner):
+    # as make rechoose does: choose from a grid that the search recorded before it measured the enable's delays,
+    # then read the record as the trim table does
+    grid = tmp_path / f"{corner}.csv"
+    shutil.copy(root / "tests" / "cases" / "trim" / f"{corner}_before_enable_delays.csv", grid)
+    monkeypatch.setattr("sys.argv", ["trim_search.py", "--grid", str(grid)])
+    with pytest.raises(SystemExit) as stop:
         trim_search.main()
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert "no set_delay_td recorded; no clear_delay_td recorded" in output.err
+    record = tmp_path / f"{corner}.txt"
+    record.write_text(output.out + output.err)
+    vctrl, code, width, met = trim_table.swept(record)
+    assert not met and width > 0
