@@ -36,7 +36,7 @@ Block diagram
    * - buffer
      - Stage one is an inverter with rppd feedback Rf, switched on by EN through a footer and an output pull-up. Stage two is a wide inverter with a low trip point that drives the filter
    * - filter
-     - A 26 ohm rppd source termination and a third-order high-pass (series C1, shunt L, series C2) near 6.5 GHz. L is a lumped model with a Q of 10, outside the drawn core
+     - An rppd source termination of about 35 ohm and a selective third-order high-pass (series C1 of about 0.20 pF, shunt L of 1.8 nH, series C2 of about 0.15 pF) whose response from DRV peaks near 7.2 GHz. L is a lumped model with a Q of 10, outside the drawn core
    * - decap
      - On-chip cap_cmim decoupling, part of it behind an rppd that damps the supply resonance
    * - ook_sequencer
@@ -51,7 +51,7 @@ With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A r
 
 The TOSC margin is the time from EN's fall to TOSC's fall, and the EN margin the distance of EN's edges from OSC's, negative where EN rises after OSC's rise. At slow_1p08V_m40C DRV is about four stage delays wide, against two at the other corners, which puts its first spectral null inside the band (see `Known limitations`_).
 
-The spectral peak moves with the DRV pulse width, at about -30 MHz per ps for a trapezoidal pulse into an ideal third-order high-pass at 6.5 GHz (a hand estimate), so VCTRL tunes it. The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its corner, so the burst peaks between the two.
+The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its response peak, so the burst peaks between the two. The filter is selective, so the peak follows the filter more than the pulse: a broad Butterworth section at 6.5 GHz moved the peak by about -30 MHz per ps of pulse width (a hand estimate for trapezoids) and passed each corner's edge rate into it. VCTRL still tunes the peak through the pulse width.
 
 Ports
 -----
@@ -227,6 +227,11 @@ For a PRBS-15 train at 100 MHz the PSD is the energy spectral density of one bur
 .. image:: model_psd.png
    :alt: model PSD of a PRBS-15 on-off-keyed train at 100 MHz against the FCC indoor mask
 
+The filter's response from DRV to OUT, with its pad and 50 ohm, comes from the model's AC run at each corner, and the model prints its peak as filter_peak_ghz.
+
+.. image:: filter_response.png
+   :alt: filter response from DRV to OUT at the four corners, model bench
+
 Sequencer
 ---------
 
@@ -288,6 +293,10 @@ Changes from the 0.18 um design
      - On chip
      - Lumped model with a Q of 10, outside the drawn core
      - The kit has no inductor model
+   * - Filter response
+     - C1 0.20 pF, L 1.6 nH, C2 0.13 pF, selective
+     - Selective again, C1 about 0.20 pF, L 1.8 nH, C2 about 0.15 pF, behind about 35 ohm of rppd
+     - A broad Butterworth response let each corner's pulse shape move the peak from 5.26 to 7.29 GHz, and the termination keeps the fast corner's line PSD down
 
 The idle node is held without a resistive divider. With TOSC low the footer is open, so no stage has a path to VSS. The PMOS M5 holds n1 at VDD, the Rosc resistors carry that level to n2 and OSC, and two small PMOS devices return n2 and OSC to VDD as soon as TOSC falls. M6f keeps VR at VDD at any VCTRL. EN is low, so stage one's footer is open and its pull-up holds s1 at VDD, both ends of Rf sit at VDD and no current flows in it, and stage two holds DRV at VSS. The bank capacitors follow the delay node to VDD in every cycle. Every burst therefore starts from one state, and the idle supply current is leakage alone.
 

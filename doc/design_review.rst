@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Findings 1 to 9 come from the first review. Findings 10 to 12 come from the waveforms and trim records of the first circuit, and 13 to 17 from a second review of the revised plan, which was worked by hand and with ideal-waveform spectra. Case S1 was found while building the first circuit, and cases S2 and S3 on the drawn core.
+The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Findings 1 to 9 come from the first review. Findings 10 to 12 come from the waveforms and trim records of the first circuit, and 13 to 17 from a second review of the revised plan, which was worked by hand and with ideal-waveform spectra. Case S1 was found while building the first circuit, and cases S2 and S3 on the drawn core. Findings 18 to 21 come from the landed circuit's waveforms at the four corners with the ring, enable and buffer nodes saved, and 22 to 26 from a third review of the revised plan, worked by hand and with ideal trapezoid pulses through the filter. Finding 27 comes from a reading of the measures and their tests, 28 from the sequencer's routed timing, and 32 from a reading of the benches. Findings 29 to 31 concern the sequencer's inputs and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,63 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - Open (Design failures, VCTRL's gate node drifts in a train).
      - wakeup_timing at every corner
+   * - 18
+     - The enable's delays were budgeted in gate delays while its windows are in stage delays. On the landed circuit the set delay after OSC's first fall read 2.84, 3.21, 2.49 and 1.56 td and the clear delay after n2's second rise 3.93, 5.01, 3.47 and 2.53 td at typ, slow 85 C, slow -40 C and fast, against windows of 0 to 3 and 1 to 4 td. At slow_1p08V_85C EN rose 51 ps after OSC's rise and DRV reached 0.65 V.
+     - high
+     - Open. The pulse, core_pulse and trim benches print set_delay_td and clear_delay_td, and the trim search rejects a point less than half a stage delay inside either window, or whose VCTRL neighbours are. An enable and n2-gated buffer built to the revised plan on the schematic did not hold both windows at the slow corners, because a loaded gate in this kit takes about one stage delay (Design failures, An n2-gated buffer and a ring that stops).
+     - set_delay_td and clear_delay_td in the pulse bench; trim search records; pending enable_margin
+   * - 19
+     - A broad filter let the pulse's shape set the peak: the Butterworth section at 6.5 GHz read 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C.
+     - high
+     - A selective third-order high-pass behind about 35 ohm of rppd, C1 of about 0.20 pF, 1.8 nH and C2 of about 0.15 pF, whose response peaks near 7.2 GHz from DRV. The pulse model prints that peak at each corner (filter_peak_ghz).
+     - spectral_peak at every corner; model bench filter_peak_ghz; trim search records
+   * - 20
+     - A stage two skewed to a low trip point let DRV fall in 78 ps at typical and about 100 ps at the slow corners.
+     - medium
+     - Open. The pulse bench prints drv_rise_ps and drv_fall_ps. The n2-gated buffer that removes the skew was not kept (Design failures).
+     - drv_rise_ps and drv_fall_ps in the pulse bench; pending drv_edges
+   * - 21
+     - make pulse with a new virtual environment stopped in layout/core.py, because the kit's PCell library imports psutil.
+     - medium
+     - psutil is in requirements.txt, and .ci/run installs the requirements into a new virtual environment before it runs anything.
+     - .ci/run on a clean clone
+   * - 22
+     - Behind a stage two of 25 to 30 ohm at the fast corner, the selective filter puts the line-formula PSD at -40.2 to -41.5 dBm/MHz, and no point meets both the trim's PSD and bandwidth rules.
+     - high
+     - About 35 ohm of rppd as the source termination.
+     - psd_in_band and psd_line_dbm_mhz at the fast corner; trim search records
+   * - 23
+     - The capacitor corners move the peak the same way as the pulse's drift at the slow corners, where a 2 td pulse of 110 to 130 ps peaks under the trim's 5.9 GHz floor.
+     - high
+     - The filter is selective, and the trim rows put DRV at about 100 ps at both slow corners. The ring's stage delay with VCTRL at 0 V is 46.5 ps at slow_1p08V_85C and 47.5 ps at slow_1p08V_m40C on the drawn core, under 50 ps but above the aim of 45 ps.
+     - spectral_peak at every corner; stage_delay_ps at VCTRL 0 V in the trim search records
+   * - 24
+     - TOSC's lower bound of about 14 td, 700 to 770 ps where td is 50 to 55 ps, lies above the fast corner's codes of 455 to 665 ps.
+     - medium
+     - Open. The bank codes were not lengthened, because with the landed ring running for the whole TOSC a longer TOSC costs energy the power row cannot spare.
+     - tosc_margin_ps in the pulse bench; bank bench; pending bank_codes
+   * - 25
+     - A clear window of 1.5 to 3.5 td after n2's rise tolerates a spread of delay over td of 2.33 to 1, while the landed enable spread 1.98 to 1 over four corners alone; starting a VDD path earlier does not help.
+     - high
+     - Open, as finding 18.
+     - set_delay_td and clear_delay_td; pending enable_margin
+   * - 26
+     - With the ring running on for the whole TOSC, M6's gate climbs about 15 mV over a 200 MHz train, 18.4 ps of crossing error at slow_1p08V_m40C.
+     - high
+     - Open. A ring that stops once the enable is done was built on the schematic and ended the ring about 13 stage delays after TOSC's rise, but it came with the enable that was not kept. The wakeup bench now names the supply residue and the gate level at each trigger.
+     - wakeup_timing; wakeup bench gate_level and vdd_residue figures
+   * - 27
+     - measure_pulse printed drv_pulses = 0 and exited 0, so a record with no DRV pulse and 14 mV of filter ringing at 6.25 GHz passed core_spectral_peak at 6.25 GHz.
+     - high
+     - The pulse measure fails on other than one DRV pulse.
+     - unit test with no DRV pulse and a little ringing at 6.25 GHz, and with two pulses; core_spectral_peak
+   * - 28
+     - Between consecutive ones at 200 MHz the routed sequencer's trig is low for 2.43 ns at the slow Liberty corner against TRIG's 2.5 ns minimum low time.
+     - high
+     - Open. The trigger bench at every corner with code 3 is recorded under results/trigger/, and its measure fails when a burst moves by more than 0.1 GHz or 5 %. TRIG's minimum times still sum to 4.7 ns.
+     - results/trigger/results.txt; pending trigger_times
+   * - 32
+     - The stability bench held a hand copy of the ring's header, which stayed at the old rg when ring.spice changed, with every test passing.
+     - low
+     - The header (M6, M6f, rg and its cap) is the subcircuit ring_header in netlist/ring.spice, which the ring and the stability bench both instantiate, and the pulse model's noise deck takes it too.
+     - stability bench; unit test of the noise deck

@@ -187,3 +187,33 @@ No operating point at slow transistors with best-case passives
 --------------------------------------------------------------
 
 With Rf of about 4 kohm, ngspice found no operating point for code 0 in the bank bench at slow transistors with bcs resistors and capacitors (1.08 V, -40 C). Newton, gmin stepping and source stepping all failed, and the transient start-up stopped on a step too small at the bond wire's node, while codes 1 to 3 converged through gmin stepping (make crossings). The same deck with rshunt of 1 Tohm on every node converged at once. The crossing configuration now sets rshunt=1e12, which adds about 1 pA a node. The locked corners did not need it, and their configuration is unchanged.
+
+Broad filter passed the pulse's shape into the peak
+---------------------------------------------------
+
+With the Butterworth section at 6.5 GHz behind 26 ohm, every corner's pulse width and edge rate reached the spectral peak: 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C at their trim rows (CI run of commit 480fd29). The filter is now a selective section behind about 35 ohm of rppd: C1 of about 0.20 pF, a 1.8 nH shunt inductor and C2 of about 0.15 pF, whose response from DRV peaks near 7.2 GHz and puts the burst's peak near 6.3 GHz for a 100 ps pulse. On the extracted core, with the landed ring, enable and buffer, it gave 5.77 GHz and 133 mV at slow_1p08V_85C (VCTRL 0.25 V, code 2), 6.26 GHz and 144 mV at slow_1p08V_m40C (VCTRL 0.2 V, code 3), 6.39 GHz at typ_1p20V_27C (VCTRL 0.5 V, code 1) and 6.60 GHz with a line-formula PSD of -45.2 dBm/MHz at fast_1p32V_m40C (VCTRL 0.9 V, code 3) (pulse bench with VCTRL and code set by hand). The 1.9 nH of the plan's table put the slow corners 0.1 to 0.2 GHz lower on the schematic core. The trim rows were searched again with this filter.
+
+Trim searches in parallel raced in the kit's PCell library
+----------------------------------------------------------
+
+Four `make trim` runs started together each ran layout/core.py, and one stopped with FileNotFoundError on a temporary file that the kit's PCell library writes under /tmp and removes again. A second start, alone, drew the core. Parallel trim searches are started one after the other, each once the core is drawn.
+
+An n2-gated buffer and a ring that stops, tried on the schematic
+----------------------------------------------------------------
+
+The plan's fix for the slow corners, a buffer whose DRV runs from OSC's rise to n2's second rise through a gate on n2, an enable timed in stage delays and a ring that stops once the pulse is made, was built on a copy of the schematic core and run in the pulse bench at the four corners with VCTRL set by hand (0.5 V at typical, 0 V at both slow corners, 0.9 V at the fast corner), outside CI. Its energy per burst came from the same circuit at typical with each block on a supply of its own. None of its versions met every target, and none was kept.
+
+The limit is the gate delay against the stage delay. An inverter with a fanout of three takes 43 ps at typical in this kit (a five-stage chain, 44 ps falling and 42 ps rising), and a gate presents about 1.7 fF per um of width, while the ring's stage delay at the trim points is 36 to 50 ps. Every gate between a ring edge and the node it must move therefore costs about one stage delay, and at the slow corners, where the ring runs unstarved, slightly more. The set path of the landed enable (an inverter on OSC, a stack on a_n and the EN driver) took 32, 28 and 31 ps at typical, 2.7 stage delays in all.
+
+- Stage one as a three-device stack on OSC, on an inverted n2 and on EN, with EN set through three gates: EN rose 2.45 to 4.15 stage delays after OSC's first fall, inside OSC's first high phase, and DRV was a runt or came a ring period late.
+- The same stack with EN set by a PMOS stack from OSC in one gate: EN's set delay was 1.27, 1.44, 1.39 and 0.77 stage delays at typical, slow_1p08V_85C, slow_1p08V_m40C and the fast corner, but its clear delay after n2's second rise was 3.39, 3.84, 3.87 and 1.69, over the window's 3 at three corners. DRV was 102, 121 and 123 ps wide at a stage delay of 38.9, 49.7 and 50.9 ps, about 21 ps more than two stage delays, because the inverter on n2 adds its own delay to the falling edge only. The slow corners peaked at 5.76 and 5.75 GHz, and DRV rose in 63 and 77 ps there. The energy per burst at typical was 13.1 pJ (ring 6.6, buffer 3.3, enable 1.7, glitch 1.3, trigger input 0.1), 1.31 mW at 100 MHz against the 1.2 mW row. With EN driven lighter, EN reached only 0.73 V at slow_1p08V_85C and s1 fell 100 ps after OSC's rise.
+- The gate on n2 as a NOR with EN's inverse, so that it switches once a burst and stage one needs two devices only: EN and its inverse must both settle within the two stage delays from OSC's first fall to n2's fall, and at both slow corners the inverse came after n2 had fallen, so DRV made no pulse at all. Feeding the gate's PMOS from EN itself left EN to charge the gate's 400 fF through the set stack, and the gate reached 0.3 V.
+- An enable armed by n2's first rise meets that deadline with three stage delays to spare, but its set then comes 0.3 to 0.7 stage delays before OSC's first fall, outside the plan's window of -0.5 to 2.5 less the half-stage margin.
+- A transmission gate of 4 um in front of stage one, to delay OSC by about the inverter on n2, delayed it by more than a stage delay, and DRV made no pulse.
+
+Stopping the ring once the enable is done worked in each version and ended the ring about 13 stage delays after TOSC's rise, but the ring alone still drew 6.3 to 6.6 pJ a burst at typical, because OSC and n2 carry the buffer's and the enable's gates on top of the next ring stage. The circuit kept is the landed core with the selective filter, and the rows that the plan's core changes were to close stay in the pending list.
+
+Minimum TRIG times of 2.0 ns and 2.0 ns
+---------------------------------------
+
+With TRIG's minimum high and low times cut from 2.2 ns and 2.5 ns to 2.0 ns each, the sum that a 200 MHz trigger with an uneven duty cycle needs, the trigger bench with code 3 kept the second of two closely spaced bursts within 0.02 GHz and 1.6 % of the reference at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, but at slow_1p08V_m40C its peak moved by 0.145 GHz, over the bench's 0.1 GHz (trigger bench by results/trigger/run.sh, with the trim rows of the time, before the searches with the selective filter had finished). Both bursts had the same DRV timing within 2 ps; the second one follows a burst in which the ring ran for the whole of TOSC, 1.83 ns at that corner, and the header's gate and the supply had not recovered in 2.0 ns. With the times left at 2.2 ns and 2.5 ns and the final trim rows, the same case still moved by 0.130 GHz at slow_1p08V_m40C, where the spectrum's top is flat enough that a 2 ps wider DRV moves its highest point, and kept within 0.02 GHz and 1.4 % at the other three corners (results/trigger/results.txt). The times stay at 2.2 ns and 2.5 ns, and both the 4.0 ns sum and the trigger bench at slow_1p08V_m40C stay open until the ring stops once the pulse is made.

@@ -2,7 +2,7 @@
 
 pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for ranging tags. Every rising edge on TRIG gives one sub-nanosecond burst into 50 ohm, centred in the 3.1 to 10.6 GHz band and kept under the FCC indoor level. It is a gated ring oscillator carried from the 0.18 um generator of "Ultra Low-Power Low-Complexity Tunable 3–10 GHz IR-UWB Pulse Generator" (L. Nagy et al., sections 3 and 4).
 
-A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A third-order high-pass LC filter near 6.5 GHz, behind a 26 ohm source termination, shapes that pulse into the burst at OUT. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
+A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A selective third-order high-pass LC filter behind about 35 ohm of source termination, whose response from DRV peaks near 7.2 GHz, shapes that pulse into the burst at OUT and holds its spectral peak near 6.3 GHz for pulses of about 100 ps. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
 
 ```
                               D2 D1                 VCTRL
@@ -55,8 +55,8 @@ The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's:
 
 | Command | What it does |
 |---|---|
-| `make pulse` | Installs the Python packages, draws the core, runs the pulse bench at the typical corner on the extracted core, prints its figures and writes build/pulse.png (TRIG, TOSC, OSC, EN, DRV, the burst and its spectrum) |
-| `make test` | Installs the Python packages, runs the unit tests, builds the sequencer for d_cosim, draws the core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make pulse` | Installs the Python packages into the python3 on PATH, for which a virtual environment is advised, draws the core, runs the pulse bench at the typical corner on the extracted core, prints its figures and writes build/pulse.png (TRIG, TOSC, OSC, EN, DRV, the burst and its spectrum) |
+| `make test` | Installs the Python packages, runs the unit tests, builds the sequencer for d_cosim, draws the core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it from .ci/run, which makes a new virtual environment in build/venv and puts it first on PATH, because the benches call python3 from PATH |
 | `make layout` | Draws the core into build/layout/core.gds with layout/core.py |
 | `make layout-png` | Remakes doc/core_layout.png from the drawn core with layout/plot_core.py |
 | `make trim CORNER=name` | Runs the trim search at one corner outside CI, records it under results/trim/ and rewrites benches/trim.spice |
@@ -90,7 +90,7 @@ layout/core.py draws the core (ring, enable and buffer) with klayout.db and the 
 | Tool | Use |
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT | Every bench |
-| KLayout's Python module (klayout, requirements.txt) with the kit's PCell library | Drawing the core |
+| KLayout's Python module (klayout, requirements.txt) with the kit's PCell library, which needs psutil (requirements.txt) | Drawing the core |
 | Icarus Verilog 13 | The sequencer, run inside ngspice through d_cosim, and its testbenches |
 | OpenROAD-flow-scripts under FLOW_HOME, with Yosys, OpenROAD and KLayout | The sequencer from RTL to GDS on the ihp-sg13g2 platform, and its timing at the slow and fast Liberty corners |
 | Python 3.11 with numpy, matplotlib and pytest (requirements.txt) | Measures, trim search, plots, unit tests |
