@@ -36,7 +36,7 @@ Block diagram
    * - buffer
      - Stage one is an inverter with rppd feedback Rf, switched on by EN through a footer and an output pull-up. Stage two is a wide inverter with a low trip point that drives the filter
    * - filter
-     - An rppd source termination of about 35 ohm and a selective third-order high-pass (series C1 of about 0.20 pF, shunt L of 1.8 nH, series C2 of about 0.15 pF) whose response from DRV peaks near 7.2 GHz. L is a lumped model with a Q of 10, outside the drawn core
+     - An rppd source termination of about 35 ohm and a selective third-order high-pass (series C1 of about 0.20 pF, shunt L of 1.8 nH, series C2 of about 0.15 pF) whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench). L is a lumped model with a Q of 10, outside the drawn core
    * - decap
      - On-chip cap_cmim decoupling, part of it behind an rppd that damps the supply resonance
    * - ook_sequencer
@@ -45,11 +45,11 @@ Block diagram
 Operation
 ---------
 
-With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 530 to 1100 ps over the four codes at typical (bank bench, CI run of commit 480fd29). The ring's footer closes and n1 is released, so the ring runs from one fixed starting state at a stage delay td that VCTRL sets. EN rises at OSC's first fall, while OSC is low, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises. DRV falls when s1 passes stage two's trip point on its way back up, and the enable clears EN while OSC is low again. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. When TOSC falls the ring stops and every node returns to its idle level.
+With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 530 to 1100 ps over the four codes at typical (bank bench, CI run of commit fe36c0e). The ring's footer closes and n1 is released, so the ring runs from one fixed starting state at a stage delay td that VCTRL sets. EN rises at OSC's first fall, while OSC is low, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises. DRV falls when s1 passes stage two's trip point on its way back up, and the enable clears EN while OSC is low again. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. When TOSC falls the ring stops and every node returns to its idle level.
 
 .. include:: burst_figures.rst
 
-The TOSC margin is the time from EN's fall to TOSC's fall, and the EN margin the distance of EN's edges from OSC's, negative where EN rises after OSC's rise. At slow_1p08V_m40C DRV is about four stage delays wide, against two at the other corners, which puts its first spectral null inside the band (see `Known limitations`_).
+The TOSC margin is the time from EN's fall to TOSC's fall, and the EN margin the distance of EN's edges from OSC's, negative where EN rises after OSC's rise. The set and clear delays count EN's rise from OSC's first fall and EN's fall from n2's second rise in ring stage delays. DRV is about 100 ps wide at every trim row, and the selective filter holds the peak between 5.79 and 6.60 GHz over the corners (see `Known limitations`_ for the enable's timing).
 
 The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its response peak, so the burst peaks between the two. The filter is selective, so the peak follows the filter more than the pulse: a broad Butterworth section at 6.5 GHz moved the peak by about -30 MHz per ps of pulse width (a hand estimate for trapezoids) and passed each corner's edge rate into it. VCTRL still tunes the peak through the pulse width.
 
@@ -78,7 +78,7 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-The minimum TRIG times hold at every code and corner. They were found with the trigger bench at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns in the bank bench, CI run of commit 480fd29), in runs outside CI on an earlier circuit, and the trigger bench, which no row reads and CI does not run, shows them at each corner's trim row.
+TRIG must stay high for at least 2.2 ns and low for at least 2.5 ns. TOSC is longest with code 3, 1.87 ns at slow_1p08V_85C (bank bench, CI run of commit fe36c0e), and TRIG must outlast it. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt). With TRIG at those minimum times and with 2 ns edges the burst stays within 0.02 GHz and 1.4 % of the reference at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, but at slow_1p08V_m40C the second of two bursts at the minimum times moves its peak by 0.130 GHz, over the bench's 0.1 GHz, so at that corner code 3 needs longer gaps (see `Known limitations`_).
 
 .. list-table:: ook_sequencer
    :header-rows: 1
@@ -160,7 +160,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner, rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a spectral peak within 0.4 GHz of either limit, a -10 dB bandwidth under 4 GHz or a line-formula PSD above -43.3 dBm/MHz, and takes the point nearest 6.25 GHz. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. The searches were made before the header's gate resistor was cut to about 1 kohm, which moved the peak at the trim rows by up to 0.05 GHz.
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
 
 .. list-table::
    :header-rows: 1
@@ -171,25 +171,25 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
      - TOSC width (ps)
      - Trim rules
    * - typ_1p20V_27C
-     - 0.50
+     - 0.55
      - 1
-     - 727
-     - met
+     - 725
+     - missed, enable delays (peak 6.20 GHz)
    * - slow_1p08V_85C
      - 0.25
-     - 2
-     - 1553
-     - missed, best rejected point (peak 5.26 GHz)
+     - 0
+     - 937
+     - missed, enable delays and 133 mV (peak 5.79 GHz)
    * - slow_1p08V_m40C
-     - 0.40
-     - 3
-     - 1819
-     - missed, best rejected point (peak 7.34 GHz)
+     - 0.20
+     - 0
+     - 966
+     - missed, enable delays and 144 mV (peak 6.20 GHz)
    * - fast_1p32V_m40C
      - 0.90
      - 3
-     - 697
-     - met
+     - 694
+     - met (peak 6.60 GHz)
 
 .. image:: peak_over_vctrl.png
    :alt: spectral peak over VCTRL at each code and corner, from the recorded trim searches
@@ -200,7 +200,7 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
 Electrical characteristics
 --------------------------
 
-The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 480fd29, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
+The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit fe36c0e, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
 
 .. include:: characteristics.rst
 
@@ -246,7 +246,7 @@ At 200 MHz with consecutive ones, trig is high for about 2.4 ns and low for abou
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit 480fd29, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit fe36c0e, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -303,11 +303,11 @@ The idle node is held without a resistive divider. With TOSC low the footer is o
 Known limitations
 -----------------
 
-The following rows and design targets are not met. Each missed row stands in signoff/pending with its cause, and the design failures document records what was tried.
+The following rows and design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit at every corner (CI run of commit fe36c0e).
 
-* The spectral peak misses its range at both slow corners (5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C, CI run of commit 480fd29). At slow_1p08V_85C the short DRV pulses of low VCTRL peak near the filter's corner, and the longer ones lose amplitude and bandwidth. At slow_1p08V_m40C DRV stays 190 ps or wider at every point of the recorded trim search, so its first spectral null falls near 5.3 GHz and the peak lies above it.
-* The core alone (signoff/core.toml) meets core_spectral_peak only at the fast corner. At typical, EN rises 6.1 ps after OSC's first rise when TOSC comes from a kit buffer, which cuts DRV to 58 ps and puts the peak at 7.07 GHz (core_pulse bench, same run).
-* EN's edges lie only 3.3 ps inside OSC's low phases at typical and 51 ps outside at slow_1p08V_85C (pulse bench, same run), because the enable's set and clear paths each take about three ring stage delays.
-* The first pulse after 2 us of idle misses the 15 ps crossing limit at slow_1p08V_m40C (18.4 ps, same run) and meets it with little room at fast_1p32V_m40C (14.4 ps). The gate node of the tuning header dips in every burst through its gate-drain capacitance and recharges through VCTRL's 10 kohm source, so a steady 200 MHz train runs slightly later than the first burst.
-* At the crossing of slow transistors with best-case resistors and capacitors (1.08 V, -40 C), outside the locked corners, the burst peaks at 7.53 GHz with the trim row of slow_1p08V_m40C (make crossings).
-* Over the VCTRL range where DRV is under 115 ps the peak moves monotonically, but that range spans about 6.0 to 7.6 GHz at typical, 6.0 to 9.8 GHz at fast_1p32V_m40C and 0.3 GHz or less at the slow corners, for each code (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).
+* The core alone (signoff/core.toml) makes two DRV pulses at slow_1p08V_85C when its TOSC comes from a kit buffer, so core_spectral_peak has no value there. It peaks at 6.34, 6.88 and 6.59 GHz at the other three corners (core_pulse bench, same run).
+* The enable's set and clear delays lie half a stage delay inside their windows only at fast_1p32V_m40C. At the other corners the set delay reads 2.67 to 3.19 td against at most 2 td, and the clear delay 3.64 to 5.62 td against at most 3 td (pulse bench, same run), because the enable's gates each take about one stage delay. The plan's n2-gated buffer and stage-delay enable were tried on the schematic and not kept.
+* DRV falls in 84 ps at slow_1p08V_85C and 77 ps at slow_1p08V_m40C, against a target of 50 ps, because stage two's low trip point ends the pulse rather than a gate on n2.
+* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical, because a longer TOSC would cost energy with the ring running on. TRIG's minimum times sum to 4.7 ns, against the 4.0 ns that a 200 MHz trigger with an uneven duty cycle needs, and at slow_1p08V_m40C with code 3 a burst at those minimum times moves by 0.130 GHz (trigger bench).
+* With each process corner's own trim row, the peak leaves the target of 5.7 to 6.8 GHz at several of the supply and temperature extremes, from 5.19 GHz at tt, 1.08 V and 85 C to 7.47 GHz at tt, 1.08 V and -40 C, and at slow transistors with best-case resistors and capacitors (1.08 V, -40 C) the burst peaks at 7.23 GHz (make crossings, results/crossings/).
+* Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans 6.20 to 6.84 GHz at typical, 5.27 to 5.80 GHz at slow_1p08V_85C, one point at slow_1p08V_m40C and 6.37 to 8.40 GHz at fast_1p32V_m40C (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).

@@ -120,7 +120,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 19
      - A broad filter let the pulse's shape set the peak: the Butterworth section at 6.5 GHz read 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C.
      - high
-     - A selective third-order high-pass behind about 35 ohm of rppd, C1 of about 0.20 pF, 1.8 nH and C2 of about 0.15 pF, whose response peaks near 7.2 GHz from DRV. The pulse model prints that peak at each corner (filter_peak_ghz).
+     - A selective third-order high-pass behind about 35 ohm of rppd, C1 of about 0.20 pF, 1.8 nH and C2 of about 0.15 pF, whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench). The pulse model prints that peak at each corner (filter_peak_ghz).
      - spectral_peak at every corner; model bench filter_peak_ghz; trim search records
    * - 20
      - A stage two skewed to a low trip point let DRV fall in 78 ps at typical and about 100 ps at the slow corners.

@@ -191,7 +191,7 @@ With Rf of about 4 kohm, ngspice found no operating point for code 0 in the bank
 Broad filter passed the pulse's shape into the peak
 ---------------------------------------------------
 
-With the Butterworth section at 6.5 GHz behind 26 ohm, every corner's pulse width and edge rate reached the spectral peak: 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C at their trim rows (CI run of commit 480fd29). The filter is now a selective section behind about 35 ohm of rppd: C1 of about 0.20 pF, a 1.8 nH shunt inductor and C2 of about 0.15 pF, whose response from DRV peaks near 7.2 GHz and puts the burst's peak near 6.3 GHz for a 100 ps pulse. On the extracted core, with the landed ring, enable and buffer, it gave 5.77 GHz and 133 mV at slow_1p08V_85C (VCTRL 0.25 V, code 2), 6.26 GHz and 144 mV at slow_1p08V_m40C (VCTRL 0.2 V, code 3), 6.39 GHz at typ_1p20V_27C (VCTRL 0.5 V, code 1) and 6.60 GHz with a line-formula PSD of -45.2 dBm/MHz at fast_1p32V_m40C (VCTRL 0.9 V, code 3) (pulse bench with VCTRL and code set by hand). The 1.9 nH of the plan's table put the slow corners 0.1 to 0.2 GHz lower on the schematic core. The trim rows were searched again with this filter.
+With the Butterworth section at 6.5 GHz behind 26 ohm, every corner's pulse width and edge rate reached the spectral peak: 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C at their trim rows (CI run of commit 480fd29). The filter is now a selective section behind about 35 ohm of rppd: C1 of about 0.20 pF, a 1.8 nH shunt inductor and C2 of about 0.15 pF, whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench in the CI run of commit fe36c0e) and puts the burst's peak near 6.3 GHz for a 100 ps pulse. On the extracted core, with the landed ring, enable and buffer, it gave 5.77 GHz and 133 mV at slow_1p08V_85C (VCTRL 0.25 V, code 2), 6.26 GHz and 144 mV at slow_1p08V_m40C (VCTRL 0.2 V, code 3), 6.39 GHz at typ_1p20V_27C (VCTRL 0.5 V, code 1) and 6.60 GHz with a line-formula PSD of -45.2 dBm/MHz at fast_1p32V_m40C (VCTRL 0.9 V, code 3) (pulse bench with VCTRL and code set by hand). The 1.9 nH of the plan's table put the slow corners 0.1 to 0.2 GHz lower on the schematic core. The trim rows were searched again with this filter.
 
 Trim searches in parallel raced in the kit's PCell library
 ----------------------------------------------------------
@@ -217,3 +217,13 @@ Minimum TRIG times of 2.0 ns and 2.0 ns
 ---------------------------------------
 
 With TRIG's minimum high and low times cut from 2.2 ns and 2.5 ns to 2.0 ns each, the sum that a 200 MHz trigger with an uneven duty cycle needs, the trigger bench with code 3 kept the second of two closely spaced bursts within 0.02 GHz and 1.6 % of the reference at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, but at slow_1p08V_m40C its peak moved by 0.145 GHz, over the bench's 0.1 GHz (trigger bench by results/trigger/run.sh, with the trim rows of the time, before the searches with the selective filter had finished). Both bursts had the same DRV timing within 2 ps; the second one follows a burst in which the ring ran for the whole of TOSC, 1.83 ns at that corner, and the header's gate and the supply had not recovered in 2.0 ns. With the times left at 2.2 ns and 2.5 ns and the final trim rows, the same case still moved by 0.130 GHz at slow_1p08V_m40C, where the spectrum's top is flat enough that a 2 ps wider DRV moves its highest point, and kept within 0.02 GHz and 1.4 % at the other three corners (results/trigger/results.txt). The times stay at 2.2 ns and 2.5 ns, and both the 4.0 ns sum and the trigger bench at slow_1p08V_m40C stay open until the ring stops once the pulse is made.
+
+Trim searches cut off by the bench's time limit
+-----------------------------------------------
+
+Five trim searches started together, each with eight ngspice runs at a time on an eight-core machine, took about 50 seconds a point on the extracted core, and the searches at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C reached the trim bench's 60 minute limit with 84 to 89 of their 88 to 108 points done, so they wrote no grid. `make trim` then copied nothing and emptied the corner's record, which the trim table refused. The target now stops with a message and leaves results/trim alone when a search leaves no grid, and the three searches were run again one after another, about 10 to 15 minutes each.
+
+Best rejected trim row outside the specification
+------------------------------------------------
+
+With the enable's windows added to the trim rules, no point at slow_1p08V_m40C met every rule, and the search took the rejected point with the fewest reasons: VCTRL 0.55 V and code 3, whose peak of 5.30 GHz and peak-to-peak of 101 mV miss the specification's own limits, over VCTRL 0.2 V, which peaks at 6.26 GHz with 144 mV and misses three trim rules (trim search, slow_1p08V_m40C). A rejected row must first meet the specification's limits, then have the fewest trim-rule misses, and among those the smallest code within 50 MHz of the nearest peak wins, as for an accepted row; at typical the code 2 point that was 8 MHz nearer 6.25 GHz then gives way to code 1, whose shorter TOSC draws less power. The rows were chosen again from the recorded grids with `make rechoose`.

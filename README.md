@@ -2,7 +2,7 @@
 
 pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for ranging tags. Every rising edge on TRIG gives one sub-nanosecond burst into 50 ohm, centred in the 3.1 to 10.6 GHz band and kept under the FCC indoor level. It is a gated ring oscillator carried from the 0.18 um generator of "Ultra Low-Power Low-Complexity Tunable 3–10 GHz IR-UWB Pulse Generator" (L. Nagy et al., sections 3 and 4).
 
-A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A selective third-order high-pass LC filter behind about 35 ohm of source termination, whose response from DRV peaks near 7.2 GHz, shapes that pulse into the burst at OUT and holds its spectral peak near 6.3 GHz for pulses of about 100 ps. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
+A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A selective third-order high-pass LC filter behind about 35 ohm of source termination, whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench), shapes that pulse into the burst at OUT and holds its spectral peak near 6.3 GHz for pulses of about 100 ps. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
 
 ```
                               D2 D1                 VCTRL
@@ -18,38 +18,38 @@ A trigger input stage squares TRIG, and the glitch generator turns each rising e
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 480fd29), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit fe36c0e), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
 
 | Row | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| Spectral peak (GHz) | 6.35 | 5.26 | 7.29 | 6.44 |
-| -10 dB bandwidth (GHz) | 7.03 | 10.4 | 4.90 | 6.13 |
-| Peak-to-peak into 50 ohm (mV) | 264 | 150 | 132 | 330 |
-| Burst duration (ns) | 0.267 | 0.318 | 0.414 | 0.267 |
-| Average power at 100 MHz (mW) | 1.11 |  |  |  |
+| Spectral peak (GHz) | 6.20 | 5.79 | 6.20 | 6.60 |
+| -10 dB bandwidth (GHz) | 4.57 | 5.24 | 5.02 | 4.68 |
+| Peak-to-peak into 50 ohm (mV) | 221 | 133 | 144 | 264 |
+| Burst duration (ns) | 0.419 | 0.372 | 0.340 | 0.402 |
+| Average power at 100 MHz (mW) | 1.05 |  |  |  |
 | Idle current at 85 C (uA) |  |  |  | 1.90 |
-| First pulse after 2 us idle, amplitude error (%) | 0.75 | 0.041 | 3.51 | 1.73 |
-| First pulse after 2 us idle, crossing error (ps) | 2.09 | 2.00 | 18.4 | 14.4 |
-| Smallest rise of TOSC width over the codes (ps) | 186 | 304 | 280 | 120 |
-| Buffer stage-one phase margin (deg) | 108 | 101 | 92.4 | 112 |
+| First pulse after 2 us idle, amplitude error (%) | 0.86 | 0.42 | 0.069 | 1.9 |
+| First pulse after 2 us idle, crossing error (ps) | 2.90 | 1.47 | 2.29 | 14.2 |
+| Smallest rise of TOSC width over the codes (ps) | 185 | 304 | 285 | 120 |
+| Buffer stage-one phase margin (deg) | 107 | 101 | 90.3 | 112 |
 | Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 |
-| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -47.4 | -53.2 | -52.9 | -45.8 |
-| Model peak-to-peak against the circuit's (%, model) | 0.79 | 0.75 | 1.31 | 0.66 |
-| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -85.4 | -86.0 | -79.1 | -85.6 |
+| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -46.7 | -51.0 | -51.4 | -45.2 |
+| Model peak-to-peak against the circuit's (%, model) | 0.82 | 2.4 | 0.63 | 0.49 |
+| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -92.5 | -92.8 | -92.8 | -94.1 |
 
-The sequencer's testbench and reset test report no failed check and no unknown output, and the stock OpenROAD flow routes it with no violation and leaves 0.096 ns of slack at the slow corner and 0.120 ns at the fast one (same run). Over eight mismatch samples at typical, the spectral peak lies between 6.31 and 6.40 GHz, the -10 dB bandwidth between 6.94 and 7.14 GHz and the peak-to-peak output between 262 and 264 mV, all met. The slow corners miss the spectral peak row, and the crossing error after idle misses its row at slow_1p08V_m40C. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 7.07, 3.94, 7.34 and 6.45 GHz over the four corners, so only the fast corner meets core_spectral_peak.
+Every row of the specification is met at every corner. The sequencer's testbench and reset test report no failed check and no unknown output, and the stock OpenROAD flow routes it with no violation and leaves 0.096 ns of slack at the slow corner and 0.120 ns at the fast one (same run). Over eight mismatch samples at typical, the spectral peak lies between 6.19 and 6.23 GHz, the -10 dB bandwidth between 4.56 and 4.63 GHz and the peak-to-peak output between 220 and 224 mV. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic. Its spectral peak reads 6.34, 6.88 and 6.59 GHz at typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_m40C, while at slow_1p08V_85C it makes two DRV pulses, so core_spectral_peak stays open there.
 
-The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. The searches were made with Rf of about 4 kohm and before the header's gate resistor rg was cut to about 1 kohm, so their recorded figures differ from the CI run's by up to 0.05 GHz in the peak:
+The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run with the selective filter. Only the fast corner meets every trim rule; at the other corners no point has the enable's delays inside their windows, and the row is the best rejected point, which meets the specification's own limits:
 
-| Corner | VCTRL (V) | Code | TOSC width (ps) | Trim rules |
-|---|---|---|---|---|
-| typ_1p20V_27C | 0.50 | 1 | 727 | met |
-| slow_1p08V_85C | 0.25 | 2 | 1553 | missed, best rejected point (peak 5.26 GHz) |
-| slow_1p08V_m40C | 0.40 | 3 | 1819 | missed, best rejected point (peak 7.34 GHz) |
-| fast_1p32V_m40C | 0.90 | 3 | 697 | met |
-| fast_1p08V_85C (crossing, outside CI) | 0.10 | 1 | 698 | met (search in results/crossings/trim/) |
+| Corner | VCTRL (V) | Code | TOSC width (ps) | Peak in the search (GHz) | Trim rules |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 0.55 | 1 | 725 | 6.20 | missed, enable delays |
+| slow_1p08V_85C | 0.25 | 0 | 937 | 5.79 | missed, enable delays and 133 mV under 150 mV |
+| slow_1p08V_m40C | 0.20 | 0 | 966 | 6.20 | missed, enable delays and 144 mV under 150 mV |
+| fast_1p32V_m40C | 0.90 | 3 | 694 | 6.60 | met |
+| fast_1p08V_85C (crossing, outside CI) | 0.65 | 2 | 866 | 6.16 | missed, enable delays (search in results/crossings/trim/) |
 
-The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's: 3.3 ps at typ_1p20V_27C, -51.1 ps at slow_1p08V_85C, 30.0 ps at slow_1p08V_m40C and 73.4 ps at fast_1p32V_m40C (same run), so the enable's timing has almost no margin at typical. Rows that are not met are listed in signoff/pending with their best figure and cause. The design failures document gives what was tried for each.
+The pulse bench prints the enable's set delay after OSC's first fall and its clear delay after n2's second rise in ring stage delays: 2.67 and 3.64 td at typ_1p20V_27C, 3.19 and 5.01 td at slow_1p08V_85C, 3.17 and 5.62 td at slow_1p08V_m40C and 1.57 and 2.50 td at fast_1p32V_m40C (same run), against windows of 0 to 2 td and 1 to 3 td once half a stage delay is kept on each side. The ring's stage delay with VCTRL at 0 V is 46.5 ps at slow_1p08V_85C and 47.5 ps at slow_1p08V_m40C on the drawn core (trim searches). Design targets and parts that are not met or not built are listed in signoff/pending with their best figure and cause, and the design failures document gives what was tried for each.
 
 ## Use
 
@@ -60,7 +60,8 @@ The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's:
 | `make layout` | Draws the core into build/layout/core.gds with layout/core.py |
 | `make layout-png` | Remakes doc/core_layout.png from the drawn core with layout/plot_core.py |
 | `make trim CORNER=name` | Runs the trim search at one corner outside CI, records it under results/trim/ and rewrites benches/trim.spice |
-| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges outside CI and records them under results/crossings/ |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges outside CI, and the pulse bench at each process corner's own trim row at 1.08 and 1.32 V and -40 and 85 C, and records them under results/crossings/ |
+| `results/trigger/run.sh` | Runs the trigger bench at the four corners with code 3 outside CI and records it in results/trigger/results.txt |
 | `make datasheet RUN_LABEL="..."` | Remakes the datasheet's characteristics tables (doc/characteristics.rst) and plots (doc/*.png) from the signoff runs under build/signoff/ (or RUN_DIR) that `make test` left, naming that run |
 | `bash tb/run.sh` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `bash flow/run.sh` | Takes the sequencer through the stock OpenROAD flow of ihp-sg13g2 and times it at the slow and fast corners |
@@ -75,13 +76,13 @@ The pulse bench also prints en_margin_ps, the distance of EN's edges from OSC's:
 | out | output | Burst into 50 ohm, AC coupled |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The minimum TRIG times hold at every code and corner. They were found with the trigger bench at slow_1p08V_85C with code 3, where TOSC is longest (1.87 ns in the bank bench, CI run of commit 480fd29), in runs outside CI on an earlier circuit, and the trigger bench, which no row reads and CI does not run, shows them at each corner's trim row.
+TOSC is longest with code 3, 1.87 ns at slow_1p08V_85C (bank bench, same run), and TRIG must outlast it. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt): with TRIG at its minimum times and with edges of 2 ns the burst stays within 0.02 GHz and 1.4 % of the reference at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, but at slow_1p08V_m40C the second of two bursts at the minimum times moves its peak by 0.130 GHz, over the bench's 0.1 GHz, so code 3 needs longer gaps at that corner.
 
 The sequencer ook_sequencer has the ports clk, rst_n (asynchronous, low-active), load, data[7:0], trig and busy. A load while busy is low captures the byte, which then goes out MSB first, one bit per clk period, as one trig pulse for each 1.
 
 ## Layout
 
-layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run of commit 480fd29), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 525 fF of wiring in the CI run of commit 480fd29, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run of commit fe36c0e), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 524 fF of wiring in the CI run of commit fe36c0e, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
 
 ![core layout](doc/core_layout.png)
 
