@@ -117,7 +117,7 @@ def simulate(vctrl, code, startup):
         # a point where ngspice stops, at an operating point that does not converge for example,
         # is recorded and rejected, so one such point does not end the whole search
         reason = error.group(0).strip() if error else f"exit code {done.returncode}"
-        return {**point, "failure": f"ngspice failed ({reason}), see {folder / 'run.log'}"}
+        return {**point, "failure": f"ngspice failed ({reason}), see run.log in the point's folder {folder.name}"}
 
     # figures of the point
     try:
@@ -131,7 +131,8 @@ def simulate(vctrl, code, startup):
             raise MeasureError(f"{', '.join(broken)} not a finite number")
         point.update(figures)
     except MeasureError as error:
-        point["failure"] = str(error)
+        # the record keeps the point's folder by name, not the machine's path to it
+        point["failure"] = str(error).replace(str(folder), folder.name)
     return point
 
 
