@@ -111,4 +111,4 @@ layout/core.py draws the core (ring, enable and buffer) with klayout.db and the 
 | tests/ | Unit tests of the measures and the trim search, and the planted faults (faults/) |
 | signoff/ | Configurations, the locked limits copies and the pending list |
 | doc/ | Datasheet, design review, design failures and plots |
-| results/ | Recorded trim searches and crossing runs |
+| results/ | Recorded trim searches, crossing runs and trigger bench runs |
