@@ -2,6 +2,9 @@ pigeon-chirp burst against the trigger's edge rate and its minimum high and low 
 .include ../netlist/pigeon_chirp.spice
 .include trim.spice
 
+* code 3 after the trim row: its tosc is the longest, which sets the minimum high time
+.param bank_code = 3
+
 .param vdd = 1.2
 .param first = 3n
 

@@ -544,7 +544,7 @@ def main():
 
         # model out: drv through H(f)
         response = transfer(frequency, table, "h_re", "h_im")
-        magnitude = np.abs(table["h_re"] + 1j * table["h_im"])
+        magnitude = np.abs(response[1][1:])
         filter_peak = frequency[np.argmax(magnitude)]
         bonded = transfer(frequency, table, "bond_re", "bond_im")
         time = core.time + shift

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,10 +26,6 @@ peak_target_ghz = 6.25
 peak_step_ghz = 0.05
 peak_margin_min_ghz = 0.4
 
-# the specification's own limits, which a rejected row should still meet where any point does
-specification_bandwidth_ghz = 3.0
-specification_amplitude_mv = 120
-specification_psd_dbm = -41.3
 bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
 amplitude_min_mv = 150
@@ -210,15 +207,24 @@ def choose(points):
     return min(equals, key=lambda point: (point["code"], distance(point), point["vctrl"]))
 
 
+def specification_limits():
+    """The locked rows that a trim point's own figures stand for; psd_in_band is the model's train PSD, which the
+    line formula of the single pulse bounds from above."""
+    with open(root / "signoff" / "pigeon_chirp.limits.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return (("peak_ghz", rows["spectral_peak"]), ("bw10_ghz", rows["bandwidth_10db"]),
+            ("vpp_mv", rows["amplitude"]), ("psd_line_dbm_mhz", rows["psd_in_band"]))
+
+
 def specification_misses(point):
     """The specification's own limits that a point misses (one pulse, peak, band, amplitude, line psd), which the
     trim rules tighten; a figure that was not recorded counts as missed."""
-    limits = (("drv_pulses", lambda value: value == 1),
-              ("peak_ghz", lambda value: measure_pulse.peak_limits[0] <= value * 1e9 <= measure_pulse.peak_limits[1]),
-              ("bw10_ghz", lambda value: value >= specification_bandwidth_ghz),
-              ("vpp_mv", lambda value: value >= specification_amplitude_mv),
-              ("psd_line_dbm_mhz", lambda value: value <= specification_psd_dbm))
-    return sum(1 for name, met in limits if name not in point or not met(point[name]))
+    misses = 0 if point.get("drv_pulses") == 1 else 1
+    for name, row in specification_limits():
+        value = point.get(name)
+        if value is None or value < row.get("min", -math.inf) or value > row.get("max", math.inf):
+            misses += 1
+    return misses
 
 
 def best_rejected(points):

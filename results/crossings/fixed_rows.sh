@@ -4,7 +4,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
-config=results/crossings/fixed_rows.toml
+config=results/crossings/crossings.toml
 out=results/crossings/fixed_rows.txt
 mapfile -t corners < <(sed -n 's/^name = "\(.*_row[0-9]_.*\)"$/\1/p' "$config")
 [ "${#corners[@]}" -eq 16 ] || { echo "fixed_rows.sh: expected 16 corners in $config, found ${#corners[@]}" >&2; exit 1; }
