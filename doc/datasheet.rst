@@ -160,7 +160,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose pulse the enable ends while TOSC is still high, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +306,8 @@ Known limitations
 The following rows and design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit at every corner (CI run of commit fe36c0e).
 
 * The core alone (signoff/core.toml) makes two DRV pulses at slow_1p08V_85C when its TOSC comes from a kit buffer, so core_spectral_peak has no value there. It peaks at 6.34, 6.88 and 6.59 GHz at the other three corners (core_pulse bench, same run).
-* The enable's set and clear delays lie half a stage delay inside their windows only at fast_1p32V_m40C. At the other corners the set delay reads 2.67 to 3.19 td against at most 2 td, and the clear delay 3.64 to 5.62 td against at most 3 td (pulse bench, same run), because the enable's gates each take about one stage delay. The plan's n2-gated buffer and stage-delay enable were tried on the schematic and not kept.
+* The enable's set and clear delays lie half a stage delay inside their windows only at fast_1p32V_m40C. At the other corners the set delay reads 2.67 to 3.19 td against at most 2 td, and the clear delay 3.64 to 5.62 td against at most 3 td (pulse bench, same run), because the enable's gates each take about one stage delay. The plan's n2-gated buffer and stage-delay enable were tried twice, on the schematic and on a drawn core, and not kept.
 * DRV falls in 84 ps at slow_1p08V_85C and 77 ps at slow_1p08V_m40C, against a target of 50 ps, because stage two's low trip point ends the pulse rather than a gate on n2.
-* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical, because a longer TOSC would cost energy with the ring running on. TRIG's minimum times sum to 4.7 ns, against the 4.0 ns that a 200 MHz trigger with an uneven duty cycle needs, and at slow_1p08V_m40C with code 3 a burst at those minimum times moves by 0.130 GHz (trigger bench).
+* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical. A ring that stops once EN clears was built and drawn, and drew more at typical than it saved, 1.156 mW against 1.050 mW, and longer codes raised that to 1.19 mW through the glitch's delay node. TRIG's minimum times sum to 4.7 ns, against the 4.0 ns that a 200 MHz trigger with an uneven duty cycle needs, and at slow_1p08V_m40C with code 3 a burst at those minimum times moves by 0.130 GHz (trigger bench).
 * With each process corner's own trim row, the peak leaves the target of 5.7 to 6.8 GHz at several of the supply and temperature extremes, from 5.19 GHz at tt, 1.08 V and 85 C to 7.47 GHz at tt, 1.08 V and -40 C, and at slow transistors with best-case resistors and capacitors (1.08 V, -40 C) the burst peaks at 7.23 GHz (make crossings, results/crossings/).
 * Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans 6.20 to 6.84 GHz at typical, 5.27 to 5.80 GHz at slow_1p08V_85C, one point at slow_1p08V_m40C and 6.37 to 8.40 GHz at fast_1p32V_m40C (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).

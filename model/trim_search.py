@@ -227,12 +227,19 @@ def specification_misses(point):
     return misses
 
 
+def ends_after_tosc(point):
+    """A pulse that TOSC's fall cuts short rather than the enable's clear; its timing comes from the glitch."""
+    return point.get("tosc_margin_ps", -math.inf) < point.get("stage_delay_ps", math.inf)
+
+
 def best_rejected(points):
     """A measured point before a failed one, then the points that miss the fewest of the specification's own
-    limits, then those with the fewest reasons to reject them; among these the one nearest 6.25 GHz, except that a
-    smaller code wins within 50 MHz of that distance, as in choose."""
+    limits, then those whose pulse the enable ends inside TOSC, then those with the fewest reasons to reject them;
+    among these the one nearest 6.25 GHz, except that a smaller code wins within 50 MHz of that distance, as in
+    choose."""
     def standing(point):
-        return ("failure" in point, specification_misses(point), len(rejections(point, points)))
+        return ("failure" in point, specification_misses(point), ends_after_tosc(point),
+                len(rejections(point, points)))
 
     best = min(standing(point) for point in points)
     level = [point for point in points if standing(point) == best]

@@ -166,6 +166,20 @@ def test_best_rejected_point_meets_the_specification_first(reverse):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
+def test_best_rejected_point_keeps_its_pulse_inside_tosc(reverse):
+    # typ_1p20V_27C with the ring that stops: at 0.85 V the stage delay is 111 ps and TOSC ends before EN clears,
+    # one reason here, while at 0.55 V the enable ends the pulse and both its delays miss their windows
+    points = [point(vctrl=0.85, code=3, peak=6.5, tosc_margin_ps=-216.5, stage_delay_ps=111.5, set_delay_td=1.12,
+                    clear_delay_td=2.75),
+              point(vctrl=0.55, code=0, peak=6.15, tosc_margin_ps=233.4, stage_delay_ps=39.5, set_delay_td=2.63,
+                    clear_delay_td=3.64)]
+    if reverse:
+        points.reverse()
+    assert len(rejections(points[0], points)) != len(rejections(points[1], points))
+    assert best_rejected(points)["vctrl"] == 0.55
+
+
+@pytest.mark.parametrize("reverse", [False, True])
 def test_best_rejected_point_takes_the_smaller_code_among_equal_peaks(reverse):
     # typ_1p20V_27C: code 2 lies 8 MHz nearer 6.25 GHz than code 1 at the same VCTRL, but the longer TOSC
     # costs energy, and a code 1 point 60 MHz farther is not its equal
