@@ -228,7 +228,7 @@ Three other versions failed as well:
 - OSC restored to VDD through two inverters before stage one, with n2 through three, gave DRV no pulse at typical. Every added gate cost about one stage delay.
 - PMOS devices gated by OSC conduct in the fast corner's starved run, where OSC's high level is VR, 0.85 to 0.9 V against 1.32 V, and a done node behind such a stack crept to 0.27 V. An armed state set from g rose before oscb had fallen, and EN then cleared 1.71 stage delays before n2's second rise, so DRV made no pulse.
 
-It was not kept, and the rows stay in the pending list with this second attempt's figures.
+The drawn n2-gated core was not kept, and the rows stay in the pending list with this second attempt's figures.
 
 Minimum TRIG times of 2.0 ns and 2.0 ns
 ---------------------------------------
