@@ -308,6 +308,6 @@ The following rows and design targets are not met. Each stands in signoff/pendin
 * The core alone (signoff/core.toml) makes two DRV pulses at slow_1p08V_85C when its TOSC comes from a kit buffer, so core_spectral_peak has no value there. It peaks at 6.34, 6.88 and 6.59 GHz at the other three corners (core_pulse bench, same run).
 * The enable's set and clear delays lie half a stage delay inside their windows only at fast_1p32V_m40C. At the other corners the set delay reads 2.67 to 3.19 td against at most 2 td, and the clear delay 3.64 to 5.62 td against at most 3 td (pulse bench, same run), because the enable's gates each take about one stage delay. The plan's n2-gated buffer and stage-delay enable were tried twice, on the schematic and on a drawn core, and not kept.
 * DRV falls in 84 ps at slow_1p08V_85C and 77 ps at slow_1p08V_m40C, against a target of 50 ps, because stage two's low trip point ends the pulse rather than a gate on n2.
-* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical. A ring that stops once EN clears was built and drawn, and drew more at typical than it saved, 1.156 mW against 1.050 mW, and longer codes raised that to 1.19 mW through the glitch's delay node. TRIG's minimum times sum to 4.7 ns, against the 4.0 ns that a 200 MHz trigger with an uneven duty cycle needs, and at slow_1p08V_m40C with code 3 a burst at those minimum times moves by 0.130 GHz (trigger bench).
+* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical. A ring that stops once EN clears was built and drawn, and drew more at typical than it saved, 1.156 mW against 1.050 mW, and longer codes raised that to 1.19 mW through the glitch's delay node (power bench on the drawn core at the typical row, outside CI; see the design failures document). TRIG's minimum times sum to 4.7 ns, against the 4.0 ns that a 200 MHz trigger with an uneven duty cycle needs, and at slow_1p08V_m40C with code 3 a burst at those minimum times moves by 0.130 GHz (trigger bench).
 * With each process corner's own trim row, the peak leaves the target of 5.7 to 6.8 GHz at several of the supply and temperature extremes, from 5.19 GHz at tt, 1.08 V and 85 C to 7.47 GHz at tt, 1.08 V and -40 C, and at slow transistors with best-case resistors and capacitors (1.08 V, -40 C) the burst peaks at 7.23 GHz (make crossings, results/crossings/).
 * Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans 6.20 to 6.84 GHz at typical, 5.27 to 5.80 GHz at slow_1p08V_85C, one point at slow_1p08V_m40C and 6.37 to 8.40 GHz at fast_1p32V_m40C (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).
