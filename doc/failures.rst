@@ -252,7 +252,7 @@ The ring's stop was also built on its own, with the landed enable and buffer, an
 
 The first version of the stop took EN's state from a_n, the node that drives EN. The extra 24 fF on a_n delayed EN's set by about 20 ps, to 3.33 stage delays after OSC's first fall at slow_1p08V_m40C, inside OSC's first high phase. DRV then made two pulses there, and at slow_1p08V_85C it was a runt that peaked at 7.15 GHz. An inverter on EN in its place restored the landed timing. At the landed trim rows the drawn core then gave 6.15 GHz and 215 mV at typical, 5.81 GHz and 131 mV at slow_1p08V_85C, 5.83 GHz and 140 mV at slow_1p08V_m40C and 6.52 GHz and 250 mV at the fast corner, with one DRV pulse at each.
 
-The stop did not pay for itself. At the typical row the ring ran only about 100 ps less, while the run driver and its nands switch the footer's 330 fF and their own gates in every burst. The circuit drew 1.156 mW against the landed 1.050 mW (power bench, drawn core, typical row). The longer TOSC codes that the stop was meant to allow, 843 to 1135 ps at typical with a 400 fF base cap, raised that to 1.19 mW. The glitch's delay node then ramps for longer, and inverter three conducts through the ramp. On the schematic core with those codes, TRIG at 2.1 ns and 1.9 ns moved the second burst by 0.008 GHz or less and its peak-to-peak by 0.93 % or less at the four corners (trigger bench with code 3). A planted slip that gave the stop's nand EN in place of its inverse left the ring running for the whole of TOSC, and no row of the core alone caught it (core_pulse bench with the patch). The stop was not kept, because it costs more energy at typical than it saves, and its rows stay in the pending list.
+The stop did not pay for itself. At the typical row the ring ran only about 100 ps less, while the run driver and its nands switch the footer's 330 fF and their own gates in every burst. The circuit drew 1.156 mW against the landed 1.050 mW (power bench, drawn core, typical row). A driver a third that size, with an inverter of 16 um and 32 um and nands of 8 um and 6 um, drew 1.12 mW. With M6's gate cap back at 100 fF it drew 1.127 mW, so the cap was not the cause (same bench, core redrawn for each). With the smaller driver the ring started later against TOSC, and TOSC's margin over EN's clear at typical fell from 100 ps to 38 ps. The longer TOSC codes that the stop was meant to allow, 843 to 1135 ps at typical with a 400 fF base cap, raised that to 1.19 mW. The glitch's delay node then ramps for longer, and inverter three conducts through the ramp. On the schematic core with those codes, TRIG at 2.1 ns and 1.9 ns moved the second burst by 0.008 GHz or less and its peak-to-peak by 0.93 % or less at the four corners (trigger bench with code 3). A planted slip that gave the stop's nand EN in place of its inverse left the ring running for the whole of TOSC, and no row of the core alone caught it (core_pulse bench with the patch). The stop was not kept, because it costs more energy at typical than it saves, and its rows stay in the pending list.
 
 Best rejected trim row cut short by TOSC
 ----------------------------------------
