@@ -160,7 +160,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose pulse the enable ends while TOSC is still high, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose TOSC outlasts EN's clear by a stage delay, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
 
 .. list-table::
    :header-rows: 1

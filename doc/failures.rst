@@ -216,9 +216,9 @@ Stopping the ring once the enable is done worked in each version and ended the r
 An n2-gated core, drawn
 -----------------------
 
-A second attempt drew the n2-gated core and simulated its extraction, because the schematic had run without the 56 to 66 fF of wiring that each loop node carries on the drawn core. Stage one was a stack of three NMOS on OSC, on g (an inverter on n2) and on EN, with PMOS pull-ups on each. EN was set by a PMOS stack on OSC and on an armed state, in one gate after OSC's first fall. It was cleared by an NMOS stack on oscb, an inverter on OSC, and on that state, one gate after OSC's second fall. The state was armed once OSC rose with EN high, so it could only follow oscb's fall. The ring stopped once EN had cleared. The VCTRL values were set by hand: 0.5 V at typical, 0 V at both slow corners and 0.82 V at the fast corner. The runs were the pulse, power and core_pulse benches, outside CI.
+A second attempt drew the n2-gated core and simulated its extraction, because the schematic had run without the 56 to 66 fF of wiring that each loop node carries on the drawn core. Stage one was a stack of three NMOS on OSC, on g (an inverter on n2) and on EN, with PMOS pull-ups on each. EN was set by a PMOS stack on OSC and on an armed state, in one gate after OSC's first fall. It was cleared by an NMOS stack on oscb, an inverter on OSC, and on that state, one gate after OSC's second fall. The state was armed once OSC rose with EN high, so it could only follow oscb's fall. The ring stopped once EN had cleared. The runs were the pulse, power and core_pulse benches, outside CI.
 
-On the schematic every corner made one DRV pulse, and the set and clear delays lay half a stage delay inside their windows. Over the corners they read 0.69 to 1.42 td for the set and 1.19 to 2.81 td for the clear. Eight mismatch samples at typical gave 1.19 to 1.26 td and 2.42 to 2.48 td. The core alone peaked at 6.10 to 6.37 GHz at the four corners. At typical the circuit drew 1.12 mW.
+On the schematic at the landed trim rows (VCTRL 0.55, 0.25, 0.2 and 0.9 V) every corner made one DRV pulse, and the set and clear delays lay half a stage delay inside their windows: 0.69 to 1.42 td for the set and 1.19 to 2.81 td for the clear. With VCTRL set by hand to 0.5 V at typical, 0 V at both slow corners and 0.82 V at the fast corner, eight mismatch samples at typical gave 1.19 to 1.26 td and 2.42 to 2.48 td, the core alone peaked at 6.10 to 6.37 GHz at the four corners, and the circuit drew 1.12 mW at typical. The drawn core was run with those hand-set values too.
 
 The drawn core failed at both slow corners. With VCTRL at 0 V the ring's stage delay rose from 48 ps to 53 ps. A pulse two stage delays long then passes through two gates of about one stage delay each, so its shape at DRV depends on how far s1 falls before g ends it, and that depended on EN's drive. EN was charged by the set stack only during OSC's first low phase. With a 32 um set stack, DRV was a runt of 0.58 V at slow_1p08V_85C, and with the stack's NMOS widened to 128 um EN reached only 0.82 V there. With a 48 um set stack, DRV was 144 to 151 ps wide and the slow corners peaked at 5.19 and 5.04 GHz. A stronger stack or a stage two with its trip point above mid-supply moved the typical corner to 1.16 to 1.23 mW, against the 1.2 mW row.
 
@@ -252,9 +252,9 @@ The ring's stop was also built on its own, with the landed enable and buffer, an
 
 The first version of the stop took EN's state from a_n, the node that drives EN. The extra 24 fF on a_n delayed EN's set by about 20 ps, to 3.33 stage delays after OSC's first fall at slow_1p08V_m40C, inside OSC's first high phase. DRV then made two pulses there, and at slow_1p08V_85C it was a runt that peaked at 7.15 GHz. An inverter on EN in its place restored the landed timing. At the landed trim rows the drawn core then gave 6.15 GHz and 215 mV at typical, 5.81 GHz and 131 mV at slow_1p08V_85C, 5.83 GHz and 140 mV at slow_1p08V_m40C and 6.52 GHz and 250 mV at the fast corner, with one DRV pulse at each.
 
-The stop did not pay for itself. At the typical row the ring ran only about 100 ps less, while the run driver and its nands switch the footer's 330 fF and their own gates in every burst. The circuit drew 1.156 mW against the landed 1.050 mW (power bench, drawn core, typical row). A driver a third that size, with an inverter of 16 um and 32 um and nands of 8 um and 6 um, drew 1.12 mW. With M6's gate cap back at 100 fF it drew 1.127 mW, so the cap was not the cause (same bench, core redrawn for each). With the smaller driver the ring started later against TOSC, and TOSC's margin over EN's clear at typical fell from 100 ps to 38 ps. The longer TOSC codes that the stop was meant to allow, 843 to 1135 ps at typical with a 400 fF base cap, raised that to 1.19 mW. The glitch's delay node then ramps for longer, and inverter three conducts through the ramp. On the schematic core with those codes, TRIG at 2.1 ns and 1.9 ns moved the second burst by 0.008 GHz or less and its peak-to-peak by 0.93 % or less at the four corners (trigger bench with code 3). A planted slip that gave the stop's nand EN in place of its inverse left the ring running for the whole of TOSC, and no row of the core alone caught it (core_pulse bench with the patch). The stop was not kept, because it costs more energy at typical than it saves, and its rows stay in the pending list.
+The stop did not pay for itself. At the typical row the ring ran only about 100 ps less, while the run driver and its nands switch the footer's 330 fF and their own gates in every burst. The circuit drew 1.156 mW against the landed 1.050 mW (power bench, drawn core, typical row). A driver a third that size, with an inverter of 16 um and 32 um and nands of 8 um and 6 um, drew 1.12 mW. With M6's gate cap back at 100 fF it drew 1.127 mW, so the cap was not the cause (same bench, core redrawn for each). With the smaller driver the ring started later against TOSC, and TOSC's margin over EN's clear at typical fell from 100 ps to 38 ps. The longer TOSC codes that the stop was meant to allow, 843 to 1135 ps at typical with a 400 fF base cap, raised that to 1.19 mW. The glitch's delay node then ramps for longer, and inverter three conducts through the ramp. On the schematic core with those codes and the first version of the stop, TRIG at 2.1 ns and 1.9 ns moved the second burst by 0.008 GHz or less and its peak-to-peak by 0.93 % or less at the four corners (trigger bench with code 3). A planted slip that gave the stop's nand EN in place of its inverse left the ring running for the whole of TOSC, and no row of the core alone caught it (core_pulse bench with the patch). The stop was not kept, because it costs more energy at typical than it saves, and its rows stay in the pending list.
 
 Best rejected trim row cut short by TOSC
 ----------------------------------------
 
-A trim search on the stopping ring with the longer codes, at typ_1p20V_27C, ranked first a point at VCTRL 0.85 V and code 3 over the points near 0.55 V. The 0.85 V point had three reasons against it. The points near 0.55 V missed only the enable's two windows, but they also missed them at their two VCTRL neighbours, which made four reasons. At 0.85 V the stage delay is 111.5 ps and TOSC falls 216.5 ps before EN clears. DRV is 201 ps wide and peaks at 6.84 GHz, so the glitch rather than the enable ends the pulse. A rejected row now comes from the points whose pulse the enable ends while TOSC is still high, ahead of the count of reasons. On the recorded grids of the landed circuit the rule picks the same four rows (`make rechoose` at each corner).
+A trim search on the stopping ring with the longer codes, at typ_1p20V_27C, ranked first a point at VCTRL 0.85 V and code 3 over the points near 0.55 V. The 0.85 V point had three reasons against it. The points near 0.55 V missed only the enable's two windows, but they also missed them at their two VCTRL neighbours, which made four reasons. At 0.85 V the stage delay is 111.5 ps and TOSC falls 216.5 ps before EN clears. DRV is 201 ps wide and peaks at 6.84 GHz, so the glitch rather than the enable ends the pulse. A rejected row now comes from the points whose TOSC outlasts EN's clear by a stage delay, ahead of the count of reasons. On the recorded grids of the landed circuit the rule picks the same four rows (`make rechoose` at each corner).

@@ -133,6 +133,12 @@ def simulate(vctrl, code, startup):
     return point
 
 
+def short_tosc_margin(point):
+    """TOSC falls less than one stage delay after EN clears, so the glitch and not the ring may end the pulse; a
+    point without either figure counts as short."""
+    return point.get("tosc_margin_ps", -math.inf) < point.get("stage_delay_ps", math.inf)
+
+
 def rejections(point, points=()):
     """Why a point misses the trim rules, empty when it meets them all. points is the grid, whose VCTRL
     neighbours of the point must meet the enable rule too."""
@@ -145,7 +151,7 @@ def rejections(point, points=()):
 
     if has("drv_pulses") and point["drv_pulses"] != 1:
         reasons.append(f"{point['drv_pulses']:g} drv pulses")
-    if has("tosc_margin_ps", "stage_delay_ps") and point["tosc_margin_ps"] < point["stage_delay_ps"]:
+    if has("tosc_margin_ps", "stage_delay_ps") and short_tosc_margin(point):
         reasons.append(f"tosc margin {point['tosc_margin_ps']:.1f} ps under one stage delay of "
                        f"{point['stage_delay_ps']:.1f} ps")
     reasons += enable_misses(point)
@@ -227,18 +233,13 @@ def specification_misses(point):
     return misses
 
 
-def ends_after_tosc(point):
-    """A pulse that TOSC's fall cuts short rather than the enable's clear; its timing comes from the glitch."""
-    return point.get("tosc_margin_ps", -math.inf) < point.get("stage_delay_ps", math.inf)
-
-
 def best_rejected(points):
     """A measured point before a failed one, then the points that miss the fewest of the specification's own
-    limits, then those whose pulse the enable ends inside TOSC, then those with the fewest reasons to reject them;
+    limits, then those whose TOSC outlasts EN's clear by a stage delay, then those with the fewest reasons to reject them;
     among these the one nearest 6.25 GHz, except that a smaller code wins within 50 MHz of that distance, as in
     choose."""
     def standing(point):
-        return ("failure" in point, specification_misses(point), ends_after_tosc(point),
+        return ("failure" in point, specification_misses(point), short_tosc_margin(point),
                 len(rejections(point, points)))
 
     best = min(standing(point) for point in points)

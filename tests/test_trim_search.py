@@ -166,9 +166,9 @@ def test_best_rejected_point_meets_the_specification_first(reverse):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_best_rejected_point_keeps_its_pulse_inside_tosc(reverse):
+def test_best_rejected_point_has_its_tosc_margin_first(reverse):
     # typ_1p20V_27C with the ring that stops: at 0.85 V the stage delay is 111 ps and TOSC ends before EN clears,
-    # one reason here, while at 0.55 V the enable ends the pulse and both its delays miss their windows
+    # one reason here, while at 0.55 V TOSC outlasts EN's clear and both enable delays miss their windows
     points = [point(vctrl=0.85, code=3, peak=6.5, tosc_margin_ps=-216.5, stage_delay_ps=111.5, set_delay_td=1.12,
                     clear_delay_td=2.75),
               point(vctrl=0.55, code=0, peak=6.15, tosc_margin_ps=233.4, stage_delay_ps=39.5, set_delay_td=2.63,
