@@ -44,7 +44,7 @@ trim: layout
 	test -f $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv || { echo "make trim: the search left no grid, so results/trim keeps its records" >&2; exit 1; }; \
 	mkdir -p results/trim; \
 	cp $(TRIM_RUN)/spec/trim/$(CORNER)/trim_grid.csv results/trim/$(CORNER).csv; \
-	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|en_margin|set_delay|clear_delay|monotonic_span)\w* = |no point meets' \
+	grep -E '^(trim_|peak_|bw10_ghz|vpp_mv|duration_ns|psd_line|drv_|tosc_|stage_delay|high_phase|low_phase|set_margin|clear_margin|osc_start_dip|monotonic_span)\w* = |no point meets' \
 	  $(TRIM_RUN)/spec/trim/$(CORNER)/command.log > results/trim/$(CORNER).txt; \
 	$(PYTHON) model/trim_table.py || status=1; \
 	exit $$status

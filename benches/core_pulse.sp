@@ -25,7 +25,8 @@ cpad out 0 100f
 rload out 0 50
 
 .tran 2p 8n
-.save v(out) v(tosc_drive) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en) v(xcore.n2)
+.save v(out) v(tosc_drive) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en) v(xcore.n1) v(xcore.n2)
++ v(xcore.xbuffer_s1)
 
 .control
 run
@@ -38,7 +39,10 @@ let vddi = v(vdd)
 let tosc = v(tosc)
 let osc = v(xcore.osc)
 let en = v(xcore.en)
+let n1 = v(xcore.n1)
 let n2 = v(xcore.n2)
-wrdata pulse.txt out trig drv vddi tosc osc en n2
+* stage one's output, named as the extraction of the drawn core names it
+let s1 = v(xcore.xbuffer_s1)
+wrdata pulse.txt out trig drv vddi tosc osc en n1 n2 s1
 .endc
 .end

@@ -8,7 +8,7 @@ vtrig trig_drive 0 pulse(0 {vdd} 3n 100p 100p 2.4n 100n)
 
 .tran 2p 8n
 .save v(out) v(trig) v(xdut.drv) v(vdd) v(xdut.tosc) v(xdut.xcore.osc) v(xdut.xcore.en)
-+ v(xdut.xcore.n2) v(xdut.xcore.xbuffer_s1)
++ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.xbuffer_s1)
 
 .control
 run
@@ -21,9 +21,10 @@ let vddi = v(vdd)
 let tosc = v(xdut.tosc)
 let osc = v(xdut.xcore.osc)
 let en = v(xdut.xcore.en)
+let n1 = v(xdut.xcore.n1)
 let n2 = v(xdut.xcore.n2)
 * stage one's output, named as the extraction of the drawn core names it
 let s1 = v(xdut.xcore.xbuffer_s1)
-wrdata pulse.txt out trig drv vddi tosc osc en n2 s1
+wrdata pulse.txt out trig drv vddi tosc osc en n1 n2 s1
 .endc
 .end

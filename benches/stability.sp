@@ -17,19 +17,22 @@ rtosc tosc_src tosc 1k
 vctrl vctrl_src 0 {vctrl_volts}
 rctrl vctrl_src vctrl 10k
 
-* the ring's own tuned header, and a replica of its footer
+* the ring's own tuned header, and replicas of its footers
 xheader vctrl vr vdd 0 ring_header
-xm4 vg tosc 0 0 sg13_lv_nmos w=192u l=0.13u ng=96
+xm4 vg2 tosc 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
+xm4r vg13 tosc 0 0 sg13_lv_nmos w=144u l=0.13u ng=72
 
-* stage three drives osc from n2, which stage two holds at its self-bias point through rosc2,
-* so osc sees the ring's own source impedance rather than a stage shorted by its rosc
-xstage2 n1 n2 vr vg vdd 0 ring_stage
-xrosc2 n1 n2 0 rppd w=0.5u l=15u b=0
-xstage3 n2 osc vr vg vdd 0 ring_stage
+* stage three drives osc from n2, which a replica of stage three holds at its own switching point,
+* so osc sits near that point with the ring's own source impedance
+xreplica n2 n2 vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
+xstage3 n2 osc vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
 xrosc3 n2 osc 0 rppd w=0.5u l=15u b=0
 
+* stage two draws its share of the header and footer current at its own switching point
+xstage2 n1 n1 vr vg2 vdd 0 ring_stage wn=32u ngn=16 wp=144u ngp=72
+
 * stage one draws its share of the header and footer current at the same bias
-xstage1 one_in one_out vr vg vdd 0 ring_stage
+xstage1 one_in one_out vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
 xrone one_in one_out 0 rppd w=0.5u l=15u b=0
 
 * the buffer with fb opened by the probe
@@ -51,7 +54,7 @@ op
 let osc_v = v(osc)
 let stage_one_v = v(xbuffer.s1)
 let vr_v = v(vr)
-let vg_v = v(vg)
+let vg_v = v(vg13)
 print osc_v stage_one_v vr_v vg_v
 
 * voltage injection, then current injection

@@ -54,11 +54,11 @@ xshort_buffer short_trig short_drive vdd_drive 0 sg13g2_buf_2
 xshort short_trig short_out board
 
 .save v(reference_out) v(reference_trig) v(xreference.vdd) v(xreference.xdut.drv) v(xreference.xdut.tosc)
-+ v(xreference.xdut.xcore.osc) v(xreference.xdut.xcore.en) v(xreference.xdut.xcore.n2)
++ v(xreference.xdut.xcore.osc) v(xreference.xdut.xcore.en) v(xreference.xdut.xcore.n1) v(xreference.xdut.xcore.n2)
 + v(slow_out) v(slow_trig) v(xslow.vdd) v(xslow.xdut.drv) v(xslow.xdut.tosc)
-+ v(xslow.xdut.xcore.osc) v(xslow.xdut.xcore.en) v(xslow.xdut.xcore.n2)
++ v(xslow.xdut.xcore.osc) v(xslow.xdut.xcore.en) v(xslow.xdut.xcore.n1) v(xslow.xdut.xcore.n2)
 + v(short_out) v(short_trig) v(xshort.vdd) v(xshort.xdut.drv) v(xshort.xdut.tosc)
-+ v(xshort.xdut.xcore.osc) v(xshort.xdut.xcore.en) v(xshort.xdut.xcore.n2)
++ v(xshort.xdut.xcore.osc) v(xshort.xdut.xcore.en) v(xshort.xdut.xcore.n1) v(xshort.xdut.xcore.n2)
 
 .control
 run
@@ -72,8 +72,9 @@ foreach case reference slow short
   let tosc = v(x{$case}.xdut.tosc)
   let osc = v(x{$case}.xdut.xcore.osc)
   let en = v(x{$case}.xdut.xcore.en)
+  let n1 = v(x{$case}.xdut.xcore.n1)
   let n2 = v(x{$case}.xdut.xcore.n2)
-  wrdata trigger_{$case}.txt out trig drv vddi tosc osc en n2
+  wrdata trigger_{$case}.txt out trig drv vddi tosc osc en n1 n2
 end
 .endc
 .end

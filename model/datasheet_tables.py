@@ -115,8 +115,9 @@ def table(corners, specs, runs, title):
 # design figures that no row holds, read from each corner's run
 pulse_figures = [("stage_delay_ps", "td (ps)"), ("drv_pulses", "DRV pulses"), ("drv_width_ps", "DRV width (ps)"),
                  ("drv_rise_ps", "DRV rise (ps)"), ("drv_fall_ps", "DRV fall (ps)"),
-                 ("tosc_margin_ps", "TOSC margin (ps)"), ("en_margin_ps", "EN margin (ps)"),
-                 ("set_delay_td", "EN set delay (td)"), ("clear_delay_td", "EN clear delay (td)")]
+                 ("high_phase_ps", "OSC high phase (ps)"), ("low_phase_ps", "OSC low phase (ps)"),
+                 ("tosc_margin_ps", "TOSC margin (ps)"), ("set_margin_ps", "EN set margin (ps)"),
+                 ("clear_margin_ps", "EN clear margin (ps)"), ("osc_start_dip_v", "OSC before release (V)")]
 model_figures = [("tosc_width_ps", "TOSC (ps)"), ("stage_delay_ps", "td (ps)"), ("drv_width_ps", "DRV width (ps)"),
                  ("filter_peak_ghz", "filter response peak (GHz)"),
                  ("jitter_rms_ps", "jitter, rms (ps)"), ("amplitude_error_pct", "amplitude error (%)"),

@@ -52,8 +52,8 @@ def pulse_figures(waveform, start):
 
 
 def drv_figures(waveform, supply):
-    """DRV's one pulse at mid-supply that starts within TOSC or the 200 ps after it, EN's fall against TOSC's,
-    and EN's edges against OSC's and n2's."""
+    """DRV's one pulse at mid-supply that starts within TOSC or the 200 ps after it, OSC's phases inside TOSC, and
+    EN's edges against TOSC's fall and against OSC's first two low phases."""
     time = waveform.time
     tosc_rise, tosc_fall = enable_window(time, waveform["tosc"], supply)
     pulses = [pulse for pulse in level_pulses(time, waveform["drv"], supply / 2, hysteresis * supply)
@@ -61,25 +61,33 @@ def drv_figures(waveform, supply):
     if len(pulses) != 1:
         raise MeasureError(f"drv makes {len(pulses)} pulses through mid-supply within tosc and the "
                            f"{drv_window_after * 1e12:.0f} ps after it, not one")
-    enables = [pulse for pulse in level_pulses(time, waveform["en"], supply / 2, hysteresis * supply)
-               if tosc_rise <= pulse[0] <= tosc_fall]
-    if not enables:
-        raise MeasureError("en never rises while tosc is high")
 
     # stage delay from osc's first two falls inside tosc, a ring period apart
-    falls = [low[0] for low in level_pulses(time, supply - waveform["osc"], supply / 2, hysteresis * supply)
-             if tosc_rise <= low[0] <= tosc_fall]
-    if len(falls) < 2:
-        raise MeasureError(f"osc falls {len(falls)} times while tosc is high, so the ring has no period")
+    osc_rises, osc_falls = edges(time, waveform["osc"], supply)
+    falls = osc_falls[(osc_falls >= tosc_rise) & (osc_falls <= tosc_fall)]
+    if falls.size < 2:
+        raise MeasureError(f"osc falls {falls.size} times while tosc is high, so the ring has no period")
     stage_delay = (falls[1] - falls[0]) / 6
 
-    # n2 falls as tosc rises, so its rises after that are the ends of its low phases
-    n2_rises = [low[1] for low in level_pulses(time, supply - waveform["n2"], supply / 2, hysteresis * supply)
-                if low[1] > tosc_rise]
-    if len(n2_rises) < 2:
-        raise MeasureError(f"n2 rises {len(n2_rises)} times after tosc rises, so it has no second rise")
+    # a pull-up returns osc to vdd once tosc falls, so the rise that ends its second low phase may come after that
+    first_rise = osc_rises[osc_rises > falls[0]][0]
+    later = osc_rises[osc_rises > falls[1]]
+    if not later.size:
+        raise MeasureError(f"osc does not rise after its second fall at {falls[1] * 1e9:.3f} ns, "
+                           "so its second low phase has no end")
+    second_rise = later[0]
 
-    (rise, fall), enable = pulses[0], enables[0]
+    en_rises, en_falls = edges(time, waveform["en"], supply)
+    inside = en_rises[(en_rises >= tosc_rise) & (en_rises <= tosc_fall)]
+    if not inside.size:
+        raise MeasureError("en never rises while tosc is high")
+    set_edge = inside[0]
+    after = en_falls[en_falls > set_edge]
+    if not after.size:
+        raise MeasureError(f"en does not fall after its rise at {set_edge * 1e9:.3f} ns")
+    clear_edge = after[0]
+
+    rise, fall = pulses[0]
     rise_time, fall_time, top = drv_edges(time, waveform["drv"], pulses[0], tosc_rise)
     return [
         ("drv_pulses", len(pulses)),
@@ -87,12 +95,49 @@ def drv_figures(waveform, supply):
         ("drv_rise_ps", rise_time * 1e12),
         ("drv_fall_ps", fall_time * 1e12),
         ("drv_high_v", top),
-        ("tosc_margin_ps", (tosc_fall - enable[1]) * 1e12),
+        ("tosc_margin_ps", (tosc_fall - clear_edge) * 1e12),
         ("stage_delay_ps", stage_delay * 1e12),
-        ("en_margin_ps", enable_margin(time, waveform["osc"], enable, supply) * 1e12),
-        ("set_delay_td", (enable[0] - falls[0]) / stage_delay),
-        ("clear_delay_td", (enable[1] - n2_rises[1]) / stage_delay),
+        ("high_phase_ps", (falls[1] - first_rise) * 1e12),
+        ("low_phase_ps", min(first_rise - falls[0], second_rise - falls[1]) * 1e12),
+        ("set_margin_ps", window_margin(set_edge, falls[0], first_rise) * 1e12),
+        ("clear_margin_ps", window_margin(clear_edge, falls[1], second_rise) * 1e12),
+        ("osc_start_dip_v", start_dip(waveform, tosc_rise, supply)),
     ]
+
+
+def edges(time, values, supply):
+    """Rises and falls through mid-supply, each counted once the node is 5 % of the supply past it, and timed at
+    the last crossing of mid-supply before that."""
+    level, band = supply / 2, hysteresis * supply
+    instants, rising = level_crossings(time, values, level)
+    rises, falls, high = [], [], values[0] > level
+    for index, value in enumerate(values):
+        if not high and value > level + band:
+            before = instants[rising & (instants <= time[index])]
+            rises.append(before[-1] if before.size else time[0])
+            high = True
+        elif high and value < level - band:
+            before = instants[~rising & (instants <= time[index])]
+            falls.append(before[-1] if before.size else time[0])
+            high = False
+    return np.array(rises), np.array(falls)
+
+
+def window_margin(edge, opening, closing):
+    """Distance of an edge from the nearer end of a window, negative outside it."""
+    return min(edge - opening, closing - edge)
+
+
+def start_dip(waveform, tosc_rise, supply):
+    """OSC's lowest level from TOSC's rise to the release, which n1's first fall marks."""
+    time = waveform.time
+    _, n1_falls = edges(time, waveform["n1"], supply)
+    released = n1_falls[n1_falls >= tosc_rise]
+    if not released.size:
+        raise MeasureError("n1 never falls through mid-supply after tosc rises")
+    inside = (time > tosc_rise) & (time < released[0])
+    levels = np.concatenate((waveform["osc"][inside], np.interp([tosc_rise, released[0]], time, waveform["osc"])))
+    return levels.min()
 
 
 def drv_edges(time, drv, pulse, start):
@@ -119,26 +164,6 @@ def drv_crossing(time, values, level, rising, start, stop, last=False):
     return found[-1] if last else found[0]
 
 
-def enable_margin(time, osc, enable, supply):
-    """Stage one passes OSC's high phases while EN is high, so each EN edge must lie in a low phase of OSC.
-    The margin is the smallest distance of EN's rise and fall from the OSC edges around them, negative for
-    an EN edge that comes while OSC is high."""
-    lows = level_pulses(time, supply - osc, supply / 2, hysteresis * supply)
-    if not lows:
-        raise MeasureError("osc never falls through mid-supply")
-    margins = []
-    for edge in enable:
-        around = [low for low in lows if low[0] <= edge <= low[1]]
-        if around:
-            margins.append(min(edge - around[0][0], around[0][1] - edge))
-            continue
-        # an edge while osc is high: how far it lies from the low phases either side
-        ends = [low[1] for low in lows if low[1] < edge]
-        starts = [low[0] for low in lows if low[0] > edge]
-        margins.append(-min(([edge - ends[-1]] if ends else []) + ([starts[0] - edge] if starts else [])))
-    return min(margins)
-
-
 def peak_margin(peak):
     """Distance of the spectral peak from the nearer limit, negative outside them."""
     return min(peak - peak_limits[0], peak_limits[1] - peak)
@@ -152,7 +177,7 @@ def measure(waveform):
     return figures + [("peak_margin_ghz", peak_margin(peak) / 1e9)] + drv_figures(waveform, supply)
 
 
-columns = ["out", "trig", "drv", "vddi", "tosc", "osc", "en", "n2"]
+columns = ["out", "trig", "drv", "vddi", "tosc", "osc", "en", "n1", "n2"]
 
 if __name__ == "__main__":
     sys.exit(command(measure, columns, "pulse.txt"))

@@ -29,8 +29,8 @@ def main():
                                              measure_pulse.resolution)
     level = 20 * np.log10(np.abs(transform) / np.abs(transform).max())
 
-    nodes = ["trig", "tosc", "osc", "n2", "en", "s1", "drv"]
-    figure, axes = plt.subplots(len(nodes) + 2, 1, figsize=(6, 11),
+    nodes = ["trig", "tosc", "osc", "n1", "n2", "en", "s1", "drv"]
+    figure, axes = plt.subplots(len(nodes) + 2, 1, figsize=(6, 12),
                                 gridspec_kw={"height_ratios": [1] * len(nodes) + [2, 3]})
     shown = (time >= start - 0.2e-9) & (time <= start + 1.5e-9)
     for axis, name in zip(axes, nodes):

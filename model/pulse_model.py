@@ -145,7 +145,7 @@ def glitch_deck(load):
     return "\n".join(lines)
 
 
-def core_deck(tosc_time, tosc, stop, n1):
+def core_deck(tosc_time, tosc, stop):
     points = "\n".join(f"+ {time:.6e} {value:.6e}" for time, value in zip(tosc_time, tosc))
     lines = corner_preamble("core with the glitch's tosc, drv into the filter and 50 ohm")
     lines += supply_lines() + [
@@ -162,7 +162,7 @@ def core_deck(tosc_time, tosc, stop, n1):
         "cpad out 0 100f",
         "rload out 0 50",
         f".tran 2p {stop:.6e}",
-        f".save v(out) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en) v(xcore.n2) v({n1})",
+        ".save v(out) v(drv) v(vdd) v(tosc) v(xcore.osc) v(xcore.en) v(xcore.n2) v(xcore.n1)",
         ".control",
         "run",
         "set wr_singlescale",
@@ -174,7 +174,7 @@ def core_deck(tosc_time, tosc, stop, n1):
         "let osc = v(xcore.osc)",
         "let en = v(xcore.en)",
         "let n2 = v(xcore.n2)",
-        f"let n1 = v({n1})",
+        "let n1 = v(xcore.n1)",
         "wrdata core.txt out drv vddi tosc osc en n2 n1",
         ".endc",
         ".end",
@@ -230,7 +230,7 @@ def ring_devices(*names):
 
 def noise_deck(wire):
     """Stage two of the ring at its switching point, self-biased through rosc2 and loaded by stage three and the
-    drawn wiring of n2, on the ring's own header subcircuit and a replica of its footer; a lone rppd beside it checks that the
+    drawn wiring of n2, on the ring's own header subcircuit and replicas of its footers; a lone rppd beside it checks that the
     resistor model makes thermal noise."""
     lines = corner_preamble("noise of a ring stage at its switching point")
     lines += includes(root / "netlist" / "ring.spice")
@@ -243,11 +243,11 @@ def noise_deck(wire):
         "rctrl vctrl_src vctrl 10k",
         "vvss vss 0 0",
         "xheader vctrl vr vdd vss ring_header",
-        *ring_devices("xm4", "xrosc2", "xrosc3"),
-        "xstage1 one_in one_out vr vg vdd vss ring_stage",
+        *ring_devices("xm4", "xrosc2", "xrosc3", "xstage2", "xstage3"),
+        # both footers closed, so the release's footer takes tosc itself
+        ring_devices("xm4r")[0].replace("tosc_late", "tosc"),
+        ring_devices("xstage1")[0].replace("xstage1 osc n1", "xstage1 one_in one_out", 1),
         ring_devices("xrosc2")[0].replace("xrosc2 n1 n2", "xrone one_in one_out", 1),
-        "xstage2 n1 n2 vr vg vdd vss ring_stage",
-        "xstage3 n2 osc vr vg vdd vss ring_stage",
         f"cwire n2 0 {wire:.6e}",
         "icheck 0 rcheck dc 1n ac 1",
         "xrcheck rcheck 0 0 rppd w=0.5u l=15u b=0",
@@ -317,12 +317,6 @@ def read_table(path, scale, names):
         except MeasureError as error:
             raise MeasureError(str(error).replace(str(renamed), str(path))) from None
     return table.time, table
-
-
-def inner_node(netlist, block, net):
-    """A net inside the core: flat in the extracted core, under its block in the schematic."""
-    flat = f"x{block}_{net}"
-    return f"xcore.{flat}" if re.search(rf"\b{flat}\b", netlist) else f"xcore.x{block}.{net}"
 
 
 def spice_number(text):
@@ -480,7 +474,6 @@ def main():
 
     try:
         startup = spice_init()
-        n1 = inner_node(netlist, "ring", "n1")
         wire = wiring_capacitance(netlist, "n2")
 
         def blocks():
@@ -492,7 +485,7 @@ def main():
             rise, fall = enable_window(glitch.time, glitch["tosc"], supply)
             replay_time, replay_tosc, shift = replay(glitch.time, glitch["tosc"], rise, fall)
             stop = replay_time[-1]
-            run, _ = simulate("core", core_deck(replay_time, replay_tosc, stop, n1), startup)
+            run, _ = simulate("core", core_deck(replay_time, replay_tosc, stop), startup)
             core = read(run / "core.txt", core_columns)
             core.require(stop - sample_step, "the replayed tosc")
             return load, fall - rise, shift, core

@@ -29,22 +29,24 @@ peak_margin_min_ghz = 0.4
 bandwidth_min_ghz = 4.0
 psd_max_dbm = -43.3
 amplitude_min_mv = 150
+drv_width_range_ps = (50.0, 110.0)
 monotonic_width_ps = 115
 
-# enable delays in stage delays, half a td inside the windows of -0.5 to 2.5 td and 0.5 to 3.5 td
-set_window_td = (0.0, 2.0)
-clear_window_td = (1.0, 3.0)
+# each en edge must lie this far inside its low phase of osc, at the point and at both vctrl steps beside it
+enable_margin_min_ps = 30.0
 
 fields = ["vctrl", "code", "peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
           "drv_pulses", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v", "tosc_width_ps", "tosc_margin_ps",
-          "stage_delay_ps", "en_margin_ps", "set_delay_td", "clear_delay_td", "rejected", "failure"]
+          "stage_delay_ps", "high_phase_ps", "low_phase_ps", "set_margin_ps", "clear_margin_ps", "osc_start_dip_v",
+          "rejected", "failure"]
 chosen_figures = ["peak_ghz", "peak_margin_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
                   "drv_pulses", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v", "tosc_margin_ps",
-                  "stage_delay_ps", "en_margin_ps", "set_delay_td", "clear_delay_td"]
+                  "stage_delay_ps", "high_phase_ps", "low_phase_ps", "set_margin_ps", "clear_margin_ps",
+                  "osc_start_dip_v"]
 
 # figures that the rules read; a point without one is rejected for it
-ruled_figures = ["drv_pulses", "tosc_margin_ps", "stage_delay_ps", "set_delay_td", "clear_delay_td", "peak_ghz",
-                 "bw10_ghz", "vpp_mv", "psd_line_dbm_mhz"]
+ruled_figures = ["drv_pulses", "drv_width_ps", "tosc_margin_ps", "stage_delay_ps", "set_margin_ps", "clear_margin_ps",
+                 "peak_ghz", "bw10_ghz", "vpp_mv", "psd_line_dbm_mhz"]
 
 
 class SimulationError(Exception):
@@ -151,6 +153,9 @@ def rejections(point, points=()):
 
     if has("drv_pulses") and point["drv_pulses"] != 1:
         reasons.append(f"{point['drv_pulses']:g} drv pulses")
+    if has("drv_width_ps") and not drv_width_range_ps[0] <= point["drv_width_ps"] <= drv_width_range_ps[1]:
+        reasons.append(f"drv width {point['drv_width_ps']:.1f} ps outside {drv_width_range_ps[0]:g} to "
+                       f"{drv_width_range_ps[1]:g} ps")
     if has("tosc_margin_ps", "stage_delay_ps") and short_tosc_margin(point):
         reasons.append(f"tosc margin {point['tosc_margin_ps']:.1f} ps under one stage delay of "
                        f"{point['stage_delay_ps']:.1f} ps")
@@ -166,7 +171,7 @@ def rejections(point, points=()):
 
     # the enable rule holds at the vctrl steps either side too
     for neighbour in neighbours(point, points):
-        judged = "failure" not in neighbour and all(name in neighbour for name in ("set_delay_td", "clear_delay_td"))
+        judged = "failure" not in neighbour and all(name in neighbour for name in ("set_margin_ps", "clear_margin_ps"))
         if not judged or enable_misses(neighbour):
             reasons.append(f"vctrl neighbour {neighbour['vctrl']:.3f} V misses the enable rule")
     return reasons
@@ -174,10 +179,9 @@ def rejections(point, points=()):
 
 def enable_misses(point):
     misses = []
-    for name, label, (low, high) in (("set_delay_td", "set", set_window_td),
-                                     ("clear_delay_td", "clear", clear_window_td)):
-        if name in point and not low <= point[name] <= high:
-            misses.append(f"{label} delay {point[name]:.2f} td outside {low:g} to {high:g} td")
+    for name, label in (("set_margin_ps", "set"), ("clear_margin_ps", "clear")):
+        if name in point and point[name] < enable_margin_min_ps:
+            misses.append(f"{label} margin {point[name]:.1f} ps under {enable_margin_min_ps:g}")
     return misses
 
 

@@ -1,14 +1,14 @@
 .subckt buffer osc en drv fb vdd vss
 
-* stage one, switched on by en from osc's first fall to n2's second rise
-xs1n s1 osc vb vss sg13_lv_nmos w=48u l=0.13u ng=24      ; low trip, so a starved osc high still pulls s1 down
-xs1p s1 osc vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
-xs1f vb en vss vss sg13_lv_nmos w=48u l=0.13u ng=24      ; footer, kept to one stage width for en's load
+* stage one, switched on by en from osc's first fall to its second
+xs1n s1 osc vb vss sg13_lv_nmos w=80u l=0.13u ng=40      ; with the footer, a trip near mid-supply, so drv follows a starved osc at the fast corner
+xs1p s1 osc vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48     ; fast rise of s1, so drv falls in 50 ps at the slow corners
+xs1f vb en vss vss sg13_lv_nmos w=80u l=0.13u ng=40      ; footer, as wide as the input device
 xs1k vb en vdd vdd sg13_lv_pmos w=1u l=0.13u             ; precharges the footer node between bursts
-xs1u s1 en vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16       ; pulls s1 up as en clears, so drv ends at n2's second rise
+xs1u s1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; holds s1 at vdd while en is low, where it already sits at each en edge
 xrf s1 fb vss rppd w=0.5u l=8u b=0                       ; about 4 kohm, loop gain above unity at fast transistors with wcs resistors
 
 * stage two
-xs2n drv s1 vss vss sg13_lv_nmos w=50u l=0.13u ng=25     ; trip near a third of vdd, clean fall at the slow corners
-xs2p drv s1 vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90   ; drives the filter through its series resistor
+xs2n drv s1 vss vss sg13_lv_nmos w=80u l=0.13u ng=40     ; drv falls within 50 ps into the filter
+xs2p drv s1 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=72    ; under 15 ohm at the slow corners, ahead of the series resistor
 .ends buffer

@@ -1,6 +1,6 @@
-.subckt ring_stage in out vr vg vdd vss
-xn out in vg vss sg13_lv_nmos w=48u l=0.13u ng=24        ; fanout near two with the buffer on osc
-xp out in vr vdd sg13_lv_pmos w=96u l=0.13u ng=48        ; twice the nmos for a mid-rail trip
+.subckt ring_stage in out vr vg vdd vss wn=48u ngn=24 wp=96u ngp=48
+xn out in vg vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
+xp out in vr vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends ring_stage
 
 .subckt ring_header vctrl vr vdd vss
@@ -10,27 +10,29 @@ xrg vctrl vgate vss rppd w=0.5u l=2u b=0                 ; about 1 kohm, low so 
 xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
 .ends ring_header
 
-.subckt ring tosc vctrl osc n2 vdd vss
+.subckt ring tosc vctrl osc n1 n2 vdd vss
 
-* three equal stages on vr and the footer node vg
-xstage1 osc n1 vr vg vdd vss ring_stage
-xstage2 n1 n2 vr vg vdd vss ring_stage
-xstage3 n2 osc vr vg vdd vss ring_stage
+* skewed stages: osc's high phase is the three strong edges, so it is the pulse
+xstage1 osc n1 vr vg13 vdd vss ring_stage wn=72u ngn=36 wp=72u ngp=36 ; strong fall, its low trip also meets osc's slow rise early
+xstage2 n1 n2 vr vg2 vdd vss ring_stage wn=32u ngn=16 wp=144u ngp=72 ; strong rise, the one edge of the high phase that vctrl starves
+xstage3 n2 osc vr vg13 vdd vss ring_stage wn=72u ngn=36 wp=72u ngp=36 ; as stage one
 xrosc2 n1 n2 vss rppd w=0.5u l=15u b=0                   ; about 8 kohm, well above the stage output resistance
 xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 
-* enable
-xm4 vg tosc vss vss sg13_lv_nmos w=192u l=0.13u ng=96    ; footer, four stages' nmos
-xm7 vg tosc vdd vdd sg13_lv_pmos w=2u l=0.13u            ; precharges the footer node, so no burst inherits the last one
-xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; holds n1 high against stage one until released
+* footers: stage two's on tosc, stages one and three's on the release, so osc holds vdd until then
+xm4 vg2 tosc vss vss sg13_lv_nmos w=64u l=0.13u ng=32    ; twice stage two's nmos
+xm4r vg13 tosc_late vss vss sg13_lv_nmos w=144u l=0.13u ng=72 ; stages one and three
+xm7 vg2 tosc vdd vdd sg13_lv_pmos w=2u l=0.13u           ; precharge between bursts, so no burst inherits the last one
+xm7r vg13 tosc vdd vdd sg13_lv_pmos w=2u l=0.13u
+xm5 n1 tosc_late vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  ; holds n1 against rosc2 only, stage one is unfooted until the release
 xm8 n2 tosc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6      ; returns n2 to vdd once tosc falls, not through rosc alone
 xm9 osc tosc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6     ; and osc
 
-* m5 releases n1 only once n2 has fallen, so the ring starts from one defined edge
-xd1n tosc_b tosc vss vss sg13_lv_nmos w=1u l=0.13u       ; light load on tosc
-xd1p tosc_b tosc vdd vdd sg13_lv_pmos w=2u l=0.13u
-xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; drives the gate of m5
-xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+* release once n2 has fallen under stage three's trip point
+xd1n tosc_b tosc vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xd1p tosc_b tosc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xd2n tosc_late tosc_b vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; drives the footer of stages one and three
+xd2p tosc_late tosc_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
 
 * tuned header
 xheader vctrl vr vdd vss ring_header

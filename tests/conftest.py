@@ -76,37 +76,63 @@ def pulses_corners(pulses, rise):
 # one burst, each pulse as (start, width) timed at mid-supply
 trig_pulses = [(1.0e-9, 2.0e-9)]
 tosc_pulses = [(1.05e-9, 0.7e-9)]
+# osc falls every 300 ps from 1.2 ns and stays low for 180 ps of each period, so it is high for 120 ps
+ring_start, ring_period, low_share = 1.2e-9, 300e-12, 0.6
 # en rises 60 ps into osc's first low phase and falls 20 ps into its second
 en_pulses = [(1.26e-9, 0.26e-9)]
 drv_pulses = [(1.38e-9, 100e-12)]
-ring_start, ring_period = 1.2e-9, 300e-12
 
 
-def n2_lows(tosc_rise, ring_start, ring_period, ring_periods):
-    """n2's low phases as (start, width): from tosc's rise to one stage delay before osc's first fall, then from
-    two stage delays after each osc fall for three."""
-    delay = ring_period / 6
-    return [(tosc_rise, ring_start - delay - tosc_rise)] + [
-        (ring_start + 2 * delay + index * ring_period, 3 * delay) for index in range(ring_periods)]
+def ring_lows(ring_start=ring_start, ring_period=ring_period, ring_periods=3):
+    return [(ring_start + index * ring_period, low_share * ring_period) for index in range(ring_periods)]
+
+
+def n1_lows(lows, delay):
+    """n1 falls at the release, two stage delays before osc's first fall, then follows osc inverted one stage
+    delay later, and stays high after osc's last low phase."""
+    first = [(lows[0][0] - 2 * delay, 3 * delay)]
+    return first + [(start + width + delay, following - start - width)
+                    for (start, width), (following, _) in zip(lows[:-1], lows[1:])]
+
+
+def n2_lows(tosc_rise, lows, delay):
+    """n2 falls at tosc's rise and rises one stage delay before osc's first fall, then follows osc two stage
+    delays later."""
+    return [(tosc_rise, lows[0][0] - delay - tosc_rise)] + [(start + 2 * delay, width) for start, width in lows]
+
+
+def dip_wave(time, center, depth, half_width=30e-12):
+    return depth * np.clip(1 - np.abs(time - center) / half_width, 0, 1)
 
 
 def pulse_record(amplitude=0.2, carrier=6.25e9, tosc=tosc_pulses, en=en_pulses, drv=drv_pulses,
-                 ring_start=ring_start, ring_period=ring_period, ring_periods=3, n2=None):
-    """A burst at the carrier; osc falls at ring_start and once every ring period after it, n2 rises one stage
-    delay before each osc fall and falls at tosc's rise and two stage delays after each osc fall."""
+                 ring_start=ring_start, ring_period=ring_period, ring_periods=3, osc=None, n1=None, n2=None,
+                 dip=None):
+    """A burst at the carrier. osc's low phases are given as (start, width), by default one every ring period from
+    ring_start; n1 and n2 follow them one and two stage delays later. dip is a triangular sag of osc as (center,
+    depth)."""
     center = 1.6e-9
-    n2 = n2 if n2 is not None else n2_lows(tosc_pulses[0][0], ring_start, ring_period, ring_periods)
+    delay = ring_period / 6
+    osc = osc if osc is not None else ring_lows(ring_start, ring_period, ring_periods)
+    n1 = n1 if n1 is not None else n1_lows(osc, delay)
+    n2 = n2 if n2 is not None else n2_lows(tosc_pulses[0][0], osc, delay)
     edges = {"trig": (trig_pulses, trig_rise), "tosc": (tosc, trig_rise), "en": (en, 30e-12), "drv": (drv, 20e-12),
-             "n2": (n2, 20e-12)}
+             "osc": (osc, 20e-12), "n1": (n1, 20e-12), "n2": (n2, 20e-12)}
     corners = [corner for pulses, rise in edges.values() for corner in pulses_corners(pulses, rise)]
-    corners += square_corners(ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
+    if dip is not None:
+        corners += [dip[0] - 30e-12, dip[0], dip[0] + 30e-12]
     time = time_grid(0, 4e-9, 1e-12, corners)
 
     columns = {name: pulses_wave(time, pulses, rise) for name, (pulses, rise) in edges.items()}
     columns["out"] = gaussian_burst(time, center, amplitude, carrier, 0.12e-9)
     columns["vddi"] = supply - 0.002 * np.exp(-((time - center) / 0.3e-9) ** 2)
-    columns["osc"] = supply - square_wave(time, ring_start, ring_periods, 1 / ring_period, 0.5, 20e-12)
-    columns["n2"] = supply - columns["n2"]
+    for name in ("osc", "n1", "n2"):
+        columns[name] = supply - columns[name]
+    if dip is not None:
+        columns["osc"] -= dip_wave(time, *dip)
+
+    # stage one inverts osc while en is high
+    columns["s1"] = supply - columns["osc"] * columns["en"] / supply
     return time, columns
 
 

@@ -39,7 +39,8 @@ def test_a_design_figure_missing_from_a_log_is_not_measured():
     lines = datasheet_tables.design_table(corners, cases / "pulse", "post.log", datasheet_tables.pulse_figures, "drv")
     rows = "\n".join(lines).split("   * - ")[2:]
     typical, fast = ([line.removeprefix("     - ") for line in row.splitlines()[1:]] for row in rows)
-    assert typical == ["35.6", "1", "88.1", "31.2", "42.5", "197", "3.27", "not measured", "not measured"]
+    assert typical == ["35.6", "1", "88.1", "31.2", "42.5", "95.3", "not measured", "197", "53.8", "not measured",
+                       "not measured"]
     assert fast == ["not measured"] * len(datasheet_tables.pulse_figures)
 
 

@@ -17,19 +17,26 @@ def figures_of(tmp_path, columns=measure_pulse.columns, **record):
 def test_known_figures(tmp_path):
     figures = figures_of(tmp_path)
 
-    # tosc falls at 1.75 ns, en at 1.52 ns; osc falls every 300 ps; drv is high for 100 ps;
-    # en's fall lies 20 ps into osc's second low phase
+    # tosc falls at 1.75 ns, en at 1.52 ns; osc falls every 300 ps from 1.2 ns and rises 180 ps after each fall;
+    # en rises 60 ps into osc's first low phase and falls 20 ps into its second; drv is high for 100 ps
     assert figures["drv_pulses"] == 1
     assert figures["drv_width_ps"] == pytest.approx(100.0, abs=0.01)
     assert figures["tosc_margin_ps"] == pytest.approx(230.0, abs=0.01)
     assert figures["stage_delay_ps"] == pytest.approx(50.0, abs=0.01)
     assert figures["peak_margin_ghz"] == pytest.approx(0.75, abs=0.01)
-    assert figures["en_margin_ps"] == pytest.approx(20.0, abs=0.01)
+    assert figures["high_phase_ps"] == pytest.approx(120.0, abs=0.01)
+    assert figures["low_phase_ps"] == pytest.approx(180.0, abs=0.01)
+    assert figures["set_margin_ps"] == pytest.approx(60.0, abs=0.01)
+    assert figures["clear_margin_ps"] == pytest.approx(20.0, abs=0.01)
+    assert figures["osc_start_dip_v"] == pytest.approx(supply, abs=1e-4)
 
 
-def test_stage_delay_follows_the_ring_period(tmp_path):
+def test_ring_figures_follow_the_ring_period(tmp_path):
+    # 240 ps: osc low for 144 ps and high for 96 ps of each period
     figures = figures_of(tmp_path, ring_period=240e-12, ring_periods=4)
     assert figures["stage_delay_ps"] == pytest.approx(40.0, abs=0.01)
+    assert figures["high_phase_ps"] == pytest.approx(96.0, abs=0.01)
+    assert figures["low_phase_ps"] == pytest.approx(144.0, abs=0.01)
 
 
 def test_en_falling_after_tosc_gives_a_negative_margin(tmp_path):
@@ -37,28 +44,85 @@ def test_en_falling_after_tosc_gives_a_negative_margin(tmp_path):
     assert figures["tosc_margin_ps"] == pytest.approx(-100.0, abs=0.01)
 
 
-@pytest.mark.parametrize("en, margin", [
-    ((1.21e-9, 0.31e-9), 10.0),     # the rise nearer osc's edge
-    ((1.26e-9, 0.38e-9), 10.0),     # the fall nearer, 10 ps before osc's next rise
-    ((1.26e-9, 0.21e-9), -30.0),    # the fall while osc is high
-    ((1.40e-9, 0.12e-9), -50.0),    # the rise while osc is high
+@pytest.mark.parametrize("lows, high_phase, low_phase", [
+    ([(1.2e-9, 140e-12), (1.5e-9, 170e-12), (1.8e-9, 180e-12)], 160.0, 140.0),
+    ([(1.2e-9, 170e-12), (1.5e-9, 140e-12), (1.8e-9, 180e-12)], 130.0, 140.0),
+    ([(1.2e-9, 200e-12), (1.5e-9, 200e-12), (1.8e-9, 200e-12)], 100.0, 200.0),
+    # a short third low phase is none of the first two
+    ([(1.2e-9, 170e-12), (1.5e-9, 160e-12), (1.8e-9, 60e-12)], 130.0, 160.0),
 ])
-def test_en_margin_is_the_nearer_edge(tmp_path, en, margin):
-    figures = figures_of(tmp_path, en=[en])
-    assert figures["en_margin_ps"] == pytest.approx(margin, abs=0.01)
+def test_osc_phases(tmp_path, lows, high_phase, low_phase):
+    figures = figures_of(tmp_path, osc=lows)
+    assert figures["high_phase_ps"] == pytest.approx(high_phase, abs=0.01)
+    assert figures["low_phase_ps"] == pytest.approx(low_phase, abs=0.01)
+    assert figures["stage_delay_ps"] == pytest.approx(50.0, abs=0.01)
 
 
-def test_en_falling_after_the_last_low_phase_of_osc_is_negative():
-    time = np.linspace(0, 3e-9, 3001)
-    osc = np.where((time >= 1.0e-9) & (time < 1.2e-9), 0.0, supply)
-    margin = measure_pulse.enable_margin(time, osc, (1.1e-9, 1.5e-9), supply)
-    assert margin == pytest.approx(-300e-12, abs=2e-12)
+@pytest.mark.parametrize("rise, margin", [
+    (1.21e-9, 10.0),     # nearer osc's first fall at 1.2 ns
+    (1.36e-9, 20.0),     # nearer osc's rise at 1.38 ns
+    (1.17e-9, -30.0),    # before osc's first fall
+    (1.42e-9, -40.0),    # while osc is high
+])
+def test_set_margin_is_signed_from_the_nearer_end(tmp_path, rise, margin):
+    figures = figures_of(tmp_path, en=[(rise, 1.53e-9 - rise)])
+    assert figures["set_margin_ps"] == pytest.approx(margin, abs=0.01)
+    assert figures["clear_margin_ps"] == pytest.approx(30.0, abs=0.01)
 
 
-def test_en_margin_without_a_low_osc_fails():
-    time = np.linspace(0, 3e-9, 3001)
-    with pytest.raises(MeasureError, match="osc never falls"):
-        measure_pulse.enable_margin(time, np.full_like(time, supply), (1.1e-9, 1.5e-9), supply)
+@pytest.mark.parametrize("fall, margin", [
+    (1.53e-9, 30.0),     # nearer osc's second fall at 1.5 ns
+    (1.64e-9, 40.0),     # nearer osc's rise at 1.68 ns
+    (1.45e-9, -50.0),    # while osc is high, before its second fall
+    (1.72e-9, -40.0),    # while osc is high again
+    (1.90e-9, -220.0),   # inside osc's third low phase, which is not the window
+    (2.00e-9, -320.0),   # after osc's third rise at 1.98 ns
+])
+def test_clear_margin_is_signed_from_the_nearer_end(tmp_path, fall, margin):
+    figures = figures_of(tmp_path, en=[(1.26e-9, fall - 1.26e-9)])
+    assert figures["clear_margin_ps"] == pytest.approx(margin, abs=0.01)
+    assert figures["set_margin_ps"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_second_low_phase_ends_after_tosc(tmp_path):
+    # tosc falls at 1.65 ns, inside osc's second low phase, which the pull-up ends at 1.68 ns
+    figures = figures_of(tmp_path, tosc=[(1.05e-9, 0.6e-9)], en=[(1.26e-9, 0.36e-9)])
+    assert figures["clear_margin_ps"] == pytest.approx(60.0, abs=0.01)
+    assert figures["low_phase_ps"] == pytest.approx(180.0, abs=0.01)
+    assert figures["tosc_margin_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_osc_that_stays_low_after_its_second_fall_fails(tmp_path):
+    time, signals = pulse_record()
+    signals["osc"][time >= 1.6e-9] = 0.0
+    path = write(tmp_path / "pulse.txt", time, signals)
+    with pytest.raises(MeasureError, match="osc does not rise after its second fall at 1.500 ns"):
+        measure_pulse.measure(read(path, measure_pulse.columns))
+
+
+@pytest.mark.parametrize("record, dip", [
+    ({"dip": (1.08e-9, 0.3)}, 0.9),
+    ({"dip": (1.08e-9, 0.6)}, 0.6),
+    ({"dip": (1.00e-9, 0.3)}, supply),                                 # over before tosc rises
+    ({"dip": (1.15e-9, 0.3)}, supply),                                 # after n1 falls at 1.1 ns
+    ({"dip": (1.15e-9, 0.3), "n1": [(1.17e-9, 0.08e-9)]}, 0.9),        # before a later fall of n1
+])
+def test_osc_start_dip(tmp_path, record, dip):
+    assert figures_of(tmp_path, **record)["osc_start_dip_v"] == pytest.approx(dip, abs=1e-4)
+
+
+@pytest.mark.parametrize("n1", [[], [(0.5e-9, 0.2e-9)]])
+def test_n1_that_never_falls_after_tosc_rises_fails(tmp_path, n1):
+    with pytest.raises(MeasureError, match="n1 never falls through mid-supply after tosc rises"):
+        figures_of(tmp_path, n1=n1)
+
+
+def test_en_that_never_falls_fails(tmp_path):
+    time, signals = pulse_record()
+    signals["en"][time >= 1.3e-9] = supply
+    path = write(tmp_path / "pulse.txt", time, signals)
+    with pytest.raises(MeasureError, match="en does not fall after its rise at 1.260 ns"):
+        measure_pulse.measure(read(path, measure_pulse.columns))
 
 
 @pytest.mark.parametrize("carrier, margin", [(5.8e9, 0.3), (6.6e9, 0.4), (5.2e9, -0.3), (7.3e9, -0.3)])
@@ -151,55 +215,13 @@ def test_drv_that_does_not_fall_back_fails():
         measure_pulse.drv_edges(time, drv, (1.55e-9, 1.72e-9), 1.1e-9)
 
 
-def test_enable_delays_of_the_default_record(tmp_path):
-    # osc falls at 1.2 ns and td is 50 ps; en rises at 1.26 ns, and falls at 1.52 ns, after n2's second rise at 1.45 ns
-    figures = figures_of(tmp_path)
-    assert figures["set_delay_td"] == pytest.approx(1.2, abs=0.01)
-    assert figures["clear_delay_td"] == pytest.approx(1.4, abs=0.01)
-
-
-@pytest.mark.parametrize("en, set_delay, clear_delay", [
-    ((1.17e-9, 0.30e-9), -0.6, 0.4),    # en rises before osc falls, and falls before n2's second rise
-    ((1.29e-9, 0.33e-9), 1.8, 3.4),
-    ((1.22e-9, 0.20e-9), 0.4, -0.6),
-])
-def test_enable_delays_are_signed(tmp_path, en, set_delay, clear_delay):
-    figures = figures_of(tmp_path, en=[en])
-    assert figures["set_delay_td"] == pytest.approx(set_delay, abs=0.01)
-    assert figures["clear_delay_td"] == pytest.approx(clear_delay, abs=0.01)
-
-
-def test_enable_delays_scale_with_the_stage_delay(tmp_path):
-    # td of 40 ps: osc falls at 1.2 ns, n2 rises for the second time at 1.4 ns
-    figures = figures_of(tmp_path, ring_period=240e-12, ring_periods=4, en=[(1.24e-9, 0.24e-9)])
-    assert figures["set_delay_td"] == pytest.approx(1.0, abs=0.01)
-    assert figures["clear_delay_td"] == pytest.approx(2.0, abs=0.01)
-
-
-def test_clear_delay_follows_n2(tmp_path):
-    # n2's second rise moved 30 ps later, to 1.48 ns, and its first rise left where it was
-    lows = [(1.05e-9, 0.10e-9), (1.30e-9, 0.18e-9), (1.60e-9, 0.15e-9)]
-    figures = figures_of(tmp_path, n2=lows)
-    assert figures["clear_delay_td"] == pytest.approx(0.8, abs=0.01)
-    assert figures["set_delay_td"] == pytest.approx(1.2, abs=0.01)
-
-
-def test_n2_that_rises_once_fails(tmp_path):
-    with pytest.raises(MeasureError, match="n2 rises 1 times after tosc rises"):
-        figures_of(tmp_path, n2=[(1.05e-9, 0.10e-9)])
-
-
-def test_n2_held_high_fails(tmp_path):
-    with pytest.raises(MeasureError, match="n2 rises 0 times"):
-        figures_of(tmp_path, n2=[])
-
-
-def test_garbled_n2_fails(tmp_path):
+@pytest.mark.parametrize("column", ["n1", "n2"])
+def test_garbled_ring_node_fails(tmp_path, column):
     time, signals = pulse_record()
     path = write(tmp_path / "pulse.txt", time, signals)
     lines = path.read_text().split("\n")
     fields = lines[1500].split()
-    fields[list(signals).index("n2") + 1] = "1.2000000e+0x"
+    fields[list(signals).index(column) + 1] = "1.2000000e+0x"
     lines[1500] = " ".join(fields)
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError, match="is garbled: line 1501 holds '1.2000000e\\+0x'"):
@@ -217,7 +239,7 @@ def test_missing_edges_fail(tmp_path, record, message):
         figures_of(tmp_path, **record)
 
 
-@pytest.mark.parametrize("column", ["en", "osc", "tosc", "drv", "n2"])
+@pytest.mark.parametrize("column", ["en", "osc", "tosc", "drv", "n1", "n2"])
 def test_missing_column_fails(tmp_path, column):
     time, signals = pulse_record()
     del signals[column]

@@ -59,13 +59,12 @@ def test_stretched_pulse_is_wider_by_the_delay():
     assert np.sum(wider - drv) * 1e-13 == pytest.approx(2e-12, rel=0.01)
 
 
-def test_wiring_and_inner_nets_of_the_extracted_core():
-    netlist = "\n".join([".subckt core tosc vctrl drv vdd vss", "X1 n2 xring_n1 xring_vr vdd sg13_lv_pmos w=2u",
-                         "Cw1 n2 vss 2.5e-14", "Cw2 xring_n1 n2 12f", "Cw3 osc vss 1e-14", ".ends core",
+def test_wiring_of_the_extracted_core():
+    netlist = "\n".join([".subckt core tosc vctrl drv vdd vss", "X1 n2 n1 xring_vr vdd sg13_lv_pmos w=2u",
+                         "Cw1 n2 vss 2.5e-14", "Cw2 n1 n2 12f", "Cw3 osc vss 1e-14", ".ends core",
                          "C9 n2 vss 1p"])
     assert pulse_model.wiring_capacitance(netlist, "n2") == pytest.approx(37e-15)
-    assert pulse_model.inner_node(netlist, "ring", "n1") == "xcore.xring_n1"
-    assert pulse_model.inner_node(netlist, "enable", "c") == "xcore.xenable.c"
+    assert pulse_model.wiring_capacitance(netlist, "n1") == pytest.approx(12e-15)
 
 
 def test_window_maximum_keeps_to_its_band():

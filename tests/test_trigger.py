@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conftest import (gaussian_burst, n2_lows, pulses_corners, pulses_wave, square_corners, square_wave, supply,
-                      time_grid, trig_corners, trig_wave, write)
+from conftest import (gaussian_burst, n1_lows, n2_lows, pulses_corners, pulses_wave, ring_lows, square_corners,
+                      square_wave, supply, time_grid, trig_corners, trig_wave, write)
 from model import measure_trigger
 
 high, low = 2e-9, 1.5e-9
@@ -10,23 +10,26 @@ first_edge = 1e-9
 
 
 def record(path, edges, amplitude=0.2, carrier=6.25e9, width=high, stop=None):
-    """Bursts into 50 ohm with their trig, tosc, osc, n2 and en, one for each trig edge."""
+    """Bursts into 50 ohm with their trig, tosc, osc, n1, n2 and en, one for each trig edge."""
     stop = stop if stop is not None else edges[-1] + 4e-9
-    n2 = [low for edge in edges for low in n2_lows(edge + 0.1e-9, edge + 0.2e-9, 200e-12, 2)]
-    corners = trig_corners(edges, width) + pulses_corners(n2, 20e-12)
+    delay = 200e-12 / 6
+    osc = [low for edge in edges for low in ring_lows(edge + 0.2e-9, 200e-12, 2)]
+    n1 = [low for edge in edges for low in n1_lows(ring_lows(edge + 0.2e-9, 200e-12, 2), delay)]
+    n2 = [low for edge in edges for low in n2_lows(edge + 0.1e-9, ring_lows(edge + 0.2e-9, 200e-12, 2), delay)]
+    corners = trig_corners(edges, width) + sum((pulses_corners(lows, 20e-12) for lows in (osc, n1, n2)), [])
     for edge in edges:
-        corners += trig_corners([edge + 0.1e-9], 0.45e-9) + square_corners(edge + 0.2e-9, 2, 5e9, 0.5, 20e-12)
+        corners += trig_corners([edge + 0.1e-9], 0.45e-9) + square_corners(edge + 0.3e-9, 1, 5e9, 0.5, 20e-12)
     time = time_grid(0, stop, 1e-12, [corner for corner in corners if 0 < corner < stop])
     out = sum(gaussian_burst(time, edge + 0.6e-9, amplitude, carrier, 0.12e-9) for edge in edges)
-    osc = supply - sum(square_wave(time, edge + 0.2e-9, 2, 5e9, 0.5, 20e-12) for edge in edges)
     return write(path, time, {
         "out": out,
         "trig": trig_wave(time, edges, width),
         "drv": sum(square_wave(time, edge + 0.3e-9, 1, 5e9, 0.5, 20e-12) for edge in edges),
         "vddi": np.full_like(time, supply),
         "tosc": trig_wave(time, [edge + 0.1e-9 for edge in edges], 0.45e-9),
-        "osc": osc,
+        "osc": supply - pulses_wave(time, osc, 20e-12),
         "en": trig_wave(time, [edge + 0.25e-9 for edge in edges], 0.2e-9),
+        "n1": supply - pulses_wave(time, n1, 20e-12),
         "n2": supply - pulses_wave(time, n2, 20e-12),
     })
 
@@ -55,6 +58,13 @@ def test_known_answer(tmp_path, capsys):
     assert values["vpp_mv_short_second"] == pytest.approx(values["vpp_mv_reference"], rel=1e-3)
     for case in ["reference", "slow", "short_first", "short_second"]:
         assert f"peak_ghz_{case}" in values and f"drv_pulses_{case}" in values
+        # osc low for 120 ps from each fall, 200 ps apart; en rises 50 ps into the first low phase and falls
+        # 50 ps into the second
+        assert values[f"high_phase_ps_{case}"] == pytest.approx(80.0, abs=0.01)
+        assert values[f"low_phase_ps_{case}"] == pytest.approx(120.0, abs=0.01)
+        assert values[f"set_margin_ps_{case}"] == pytest.approx(50.0, abs=0.01)
+        assert values[f"clear_margin_ps_{case}"] == pytest.approx(50.0, abs=0.01)
+        assert values[f"osc_start_dip_v_{case}"] == pytest.approx(supply, abs=1e-4)
 
 
 def test_worst_is_taken_in_either_order():
@@ -108,6 +118,18 @@ def test_garbled_case_fails(tmp_path, capsys):
     status, values, error = figures(capsys, tmp_path)
     assert status == 1 and not values
     assert "garbled" in error
+
+
+@pytest.mark.parametrize("case", measure_trigger.cases)
+def test_case_without_n1_fails(tmp_path, capsys, case):
+    cases(tmp_path)
+    path = tmp_path / f"trigger_{case}.txt"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("n1")
+    path.write_text("".join(" ".join(fields[:column] + fields[column + 1:]) + "\n" for fields in lines))
+    status, values, error = figures(capsys, tmp_path)
+    assert status == 1 and not values
+    assert f"trigger_{case}.txt has no column n1" in error
 
 
 def test_short_case_without_second_trigger_fails(tmp_path, capsys):

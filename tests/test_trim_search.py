@@ -16,7 +16,8 @@ def point(vctrl=0.5, code=1, peak=6.3, **figures):
     values = {"vctrl": vctrl, "code": code, "peak_ghz": peak, "peak_margin_ghz": min(peak - 5.5, 7.0 - peak),
               "bw10_ghz": 5.0, "vpp_mv": 200.0, "duration_ns": 0.4, "psd_line_dbm_mhz": -45.0, "drv_pulses": 1,
               "drv_width_ps": 100.0, "tosc_width_ps": 700.0, "tosc_margin_ps": 120.0, "stage_delay_ps": 48.0,
-              "set_delay_td": 1.0, "clear_delay_td": 2.0}
+              "high_phase_ps": 100.0, "low_phase_ps": 150.0, "set_margin_ps": 60.0, "clear_margin_ps": 45.0,
+              "osc_start_dip_v": 1.1}
     return {**values, **figures}
 
 
@@ -25,10 +26,12 @@ def point(vctrl=0.5, code=1, peak=6.3, **figures):
     ({"drv_pulses": 2}, "2 drv pulses"),
     ({"tosc_margin_ps": 47.9}, "tosc margin 47.9 ps under one stage delay of 48.0 ps"),
     ({"tosc_margin_ps": -10.0}, "tosc margin -10.0 ps under one stage delay of 48.0 ps"),
-    ({"set_delay_td": -0.01}, "set delay -0.01 td outside 0 to 2 td"),
-    ({"set_delay_td": 2.01}, "set delay 2.01 td outside 0 to 2 td"),
-    ({"clear_delay_td": 0.99}, "clear delay 0.99 td outside 1 to 3 td"),
-    ({"clear_delay_td": 3.01}, "clear delay 3.01 td outside 1 to 3 td"),
+    ({"drv_width_ps": 49.9}, "drv width 49.9 ps outside 50 to 110 ps"),
+    ({"drv_width_ps": 110.1}, "drv width 110.1 ps outside 50 to 110 ps"),
+    ({"set_margin_ps": 29.9}, "set margin 29.9 ps under 30"),
+    ({"set_margin_ps": -15.0}, "set margin -15.0 ps under 30"),
+    ({"clear_margin_ps": 29.9}, "clear margin 29.9 ps under 30"),
+    ({"clear_margin_ps": -40.0}, "clear margin -40.0 ps under 30"),
     ({"peak": 5.89}, "peak 5.890 GHz within 0.4 GHz of a limit"),
     ({"peak": 6.61}, "peak 6.610 GHz within 0.4 GHz of a limit"),
     ({"peak": 5.26}, "peak 5.260 GHz outside the limits of 5.5 to 7 GHz"),
@@ -49,10 +52,10 @@ def test_each_rule_rejects(figures, reason):
     {"bw10_ghz": 4.0},
     {"psd_line_dbm_mhz": -43.3},
     {"vpp_mv": 150.0},
-    {"set_delay_td": 0.0},
-    {"set_delay_td": 2.0},
-    {"clear_delay_td": 1.0},
-    {"clear_delay_td": 3.0},
+    {"drv_width_ps": 50.0},
+    {"drv_width_ps": 110.0},
+    {"set_margin_ps": 30.0},
+    {"clear_margin_ps": 30.0},
 ])
 def test_points_on_the_limits_are_accepted(figures):
     assert rejections(point(**figures)) == []
@@ -65,33 +68,47 @@ def test_a_failed_measure_is_rejected():
 
 
 def test_every_reason_is_given():
-    assert len(rejections(point(drv_pulses=2, bw10_ghz=3.0, psd_line_dbm_mhz=-40.0, set_delay_td=2.5))) == 4
+    assert len(rejections(point(drv_pulses=2, bw10_ghz=3.0, psd_line_dbm_mhz=-40.0, set_margin_ps=10.0))) == 4
+
+
+@pytest.mark.parametrize("set_margin, clear_margin", [(12.0, 25.0), (25.0, 12.0)])
+def test_both_enable_margins_are_judged(set_margin, clear_margin):
+    assert rejections(point(set_margin_ps=set_margin, clear_margin_ps=clear_margin)) == [
+        f"set margin {set_margin:.1f} ps under 30", f"clear margin {clear_margin:.1f} ps under 30"]
 
 
 def test_a_missing_figure_is_a_reason():
-    # a grid recorded before the enable delays were measured
+    # a grid recorded before the enable margins were measured
     old = point(peak=5.3)
-    del old["set_delay_td"], old["clear_delay_td"]
-    assert rejections(old) == ["no set_delay_td recorded", "no clear_delay_td recorded",
+    del old["set_margin_ps"], old["clear_margin_ps"]
+    assert rejections(old) == ["no set_margin_ps recorded", "no clear_margin_ps recorded",
                                "peak 5.300 GHz outside the limits of 5.5 to 7 GHz"]
 
 
+def without(*names):
+    return {name: value for name, value in point().items() if name not in names}
+
+
 @pytest.mark.parametrize("neighbour", [
-    {"set_delay_td": 2.2},
-    {"clear_delay_td": 0.8},
-    {"failure": "drv makes 2 pulses through mid-supply within tosc and the 200 ps after it, not one"},
+    point(set_margin_ps=29.9),
+    point(clear_margin_ps=29.9),
+    point(set_margin_ps=-20.0),
+    without("clear_margin_ps"),
+    without("set_margin_ps", "clear_margin_ps"),
+    {"code": 1, "failure": "drv makes 2 pulses through mid-supply within tosc and the 200 ps after it, not one"},
 ])
 @pytest.mark.parametrize("side", [-1, 1])
 def test_a_neighbour_that_misses_the_enable_rule_rejects_the_point(neighbour, side):
-    points = [point(vctrl=0.5), point(vctrl=0.45), point(vctrl=0.55)]
-    points[1 if side < 0 else 2].update(neighbour)
+    beside = {**neighbour, "vctrl": 0.5 + 0.05 * side}
+    other = point(vctrl=0.5 - 0.05 * side)
+    points = [point(vctrl=0.5), beside, other] if side < 0 else [point(vctrl=0.5), other, beside]
     assert rejections(points[0], points) == [f"vctrl neighbour {0.5 + 0.05 * side:.3f} V misses the enable rule"]
     assert choose(points)["vctrl"] == 0.5 - 0.05 * side
 
 
 def test_neighbours_are_one_step_and_the_same_code():
-    points = [point(vctrl=0.5), point(vctrl=0.4, set_delay_td=2.2), point(vctrl=0.45, code=2, set_delay_td=2.2),
-              point(vctrl=0.55, clear_delay_td=3.2)]
+    points = [point(vctrl=0.5), point(vctrl=0.4, set_margin_ps=20.0), point(vctrl=0.45, code=2, set_margin_ps=20.0),
+              point(vctrl=0.55, clear_margin_ps=25.0)]
     assert rejections(points[0], points) == ["vctrl neighbour 0.550 V misses the enable rule"]
     # the grid's first point has one neighbour only
     assert rejections(point(vctrl=0.0), [point(vctrl=0.0), point(vctrl=0.05)]) == []
@@ -99,8 +116,8 @@ def test_neighbours_are_one_step_and_the_same_code():
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_a_neighbour_moves_the_choice(reverse):
-    # 6.25 GHz at 0.5 V would win, but its neighbour at 0.55 V sets en too late
-    points = [point(vctrl=0.45, peak=6.20), point(vctrl=0.5, peak=6.25), point(vctrl=0.55, peak=6.30, set_delay_td=2.3),
+    # 6.25 GHz at 0.5 V would win, but its neighbour at 0.55 V sets en too close to osc's rise
+    points = [point(vctrl=0.45, peak=6.20), point(vctrl=0.5, peak=6.25), point(vctrl=0.55, peak=6.30, set_margin_ps=20.0),
               point(vctrl=0.5, code=2, peak=6.32)]
     if reverse:
         points.reverse()
@@ -155,9 +172,9 @@ def test_best_rejected_point_has_fewest_reasons_then_is_nearest(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_best_rejected_point_meets_the_specification_first(reverse):
-    # slow_1p08V_m40C: the point at 0.55 V misses only two trim rules but lies outside the specification's peak
-    # and amplitude limits, while the one at 0.2 V misses three trim rules and meets every limit
-    points = [point(vctrl=0.2, code=3, peak=6.26, vpp_mv=144.2, set_delay_td=3.17, clear_delay_td=5.60),
+    # the point at 0.55 V misses only two trim rules but lies outside the specification's peak and amplitude
+    # limits, while the one at 0.2 V misses three trim rules and meets every limit
+    points = [point(vctrl=0.2, code=3, peak=6.26, vpp_mv=144.2, set_margin_ps=-20.0, clear_margin_ps=-60.0),
               point(vctrl=0.55, code=3, peak=5.30, vpp_mv=101.2)]
     if reverse:
         points.reverse()
@@ -167,12 +184,11 @@ def test_best_rejected_point_meets_the_specification_first(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_best_rejected_point_has_its_tosc_margin_first(reverse):
-    # typ_1p20V_27C with the ring that stops: at 0.85 V the stage delay is 111 ps and TOSC ends before EN clears,
-    # one reason here, while at 0.55 V TOSC outlasts EN's clear and both enable delays miss their windows
-    points = [point(vctrl=0.85, code=3, peak=6.5, tosc_margin_ps=-216.5, stage_delay_ps=111.5, set_delay_td=1.12,
-                    clear_delay_td=2.75),
-              point(vctrl=0.55, code=0, peak=6.15, tosc_margin_ps=233.4, stage_delay_ps=39.5, set_delay_td=2.63,
-                    clear_delay_td=3.64)]
+    # at 0.85 V the stage delay is 111 ps and TOSC ends before EN clears, one reason here, while at 0.55 V
+    # TOSC outlasts EN's clear and both enable margins are short
+    points = [point(vctrl=0.85, code=3, peak=6.5, tosc_margin_ps=-216.5, stage_delay_ps=111.5),
+              point(vctrl=0.55, code=0, peak=6.15, tosc_margin_ps=233.4, stage_delay_ps=39.5, set_margin_ps=12.0,
+                    clear_margin_ps=-8.0)]
     if reverse:
         points.reverse()
     assert len(rejections(points[0], points)) != len(rejections(points[1], points))
@@ -181,10 +197,10 @@ def test_best_rejected_point_has_its_tosc_margin_first(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_best_rejected_point_takes_the_smaller_code_among_equal_peaks(reverse):
-    # typ_1p20V_27C: code 2 lies 8 MHz nearer 6.25 GHz than code 1 at the same VCTRL, but the longer TOSC
-    # costs energy, and a code 1 point 60 MHz farther is not its equal
-    points = [point(vctrl=0.55, code=2, peak=6.207, set_delay_td=2.67), point(vctrl=0.55, code=1, peak=6.199,
-              set_delay_td=2.67), point(vctrl=0.6, code=0, peak=6.147, set_delay_td=2.44)]
+    # code 2 lies 8 MHz nearer 6.25 GHz than code 1 at the same VCTRL, but the longer TOSC costs energy, and a
+    # code 0 point 60 MHz farther is not its equal
+    points = [point(vctrl=0.55, code=2, peak=6.207, set_margin_ps=12.0), point(vctrl=0.55, code=1, peak=6.199,
+              set_margin_ps=12.0), point(vctrl=0.6, code=0, peak=6.147, set_margin_ps=18.0)]
     if reverse:
         points.reverse()
     best = best_rejected(points)
@@ -333,19 +349,42 @@ def test_search_names_a_peak_outside_the_limits(tmp_path, monkeypatch, capsys):
 
 
 def test_search_records_the_new_figures(tmp_path, monkeypatch, capsys):
-    run_search(tmp_path, monkeypatch, lambda vctrl, code: {"peak": 6.25, "drv_rise_ps": 31.0, "drv_fall_ps": 42.0,
-                                                           "set_delay_td": 0.5 + code, "clear_delay_td": 1.5})
+    run_search(tmp_path, monkeypatch, lambda vctrl, code: {
+        "peak": 6.25, "drv_rise_ps": 31.0, "drv_fall_ps": 42.0, "high_phase_ps": 95.0, "low_phase_ps": 160.0,
+        "set_margin_ps": 10.0 + 10.0 * code, "clear_margin_ps": 45.0, "osc_start_dip_v": 1.05})
     with open(tmp_path / "trim_grid.csv", newline="") as table:
         rows = list(csv.DictReader(table))
-    assert [float(row["set_delay_td"]) for row in rows if row["vctrl"] == "0.0"] == [0.5, 1.5, 2.5, 3.5]
-    assert {row["rejected"] for row in rows if row["code"] in ("2", "3")} == {
-        "set delay 2.50 td outside 0 to 2 td; vctrl neighbour 0.050 V misses the enable rule",
-        "set delay 2.50 td outside 0 to 2 td; vctrl neighbour 0.000 V misses the enable rule",
-        "set delay 3.50 td outside 0 to 2 td; vctrl neighbour 0.050 V misses the enable rule",
-        "set delay 3.50 td outside 0 to 2 td; vctrl neighbour 0.000 V misses the enable rule"}
-    assert {(row["drv_rise_ps"], row["drv_fall_ps"], row["clear_delay_td"]) for row in rows} == {("31.0", "42.0", "1.5")}
+    assert [float(row["set_margin_ps"]) for row in rows if row["vctrl"] == "0.0"] == [10.0, 20.0, 30.0, 40.0]
+    assert {row["rejected"] for row in rows if row["code"] in ("0", "1")} == {
+        "set margin 10.0 ps under 30; vctrl neighbour 0.050 V misses the enable rule",
+        "set margin 10.0 ps under 30; vctrl neighbour 0.000 V misses the enable rule",
+        "set margin 20.0 ps under 30; vctrl neighbour 0.050 V misses the enable rule",
+        "set margin 20.0 ps under 30; vctrl neighbour 0.000 V misses the enable rule"}
+    assert {row["rejected"] for row in rows if row["code"] in ("2", "3")} == {""}
+    assert {(row["drv_rise_ps"], row["drv_fall_ps"], row["high_phase_ps"], row["low_phase_ps"],
+             row["clear_margin_ps"], row["osc_start_dip_v"]) for row in rows} == {
+        ("31.0", "42.0", "95.0", "160.0", "45.0", "1.05")}
+    assert not {"en_margin_ps", "set_delay_td", "clear_delay_td"} & set(rows[0])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if "monotonic" not in line)
-    assert (printed["set_delay_td"], printed["clear_delay_td"], printed["drv_rise_ps"]) == ("0.5000", "1.5000", "31.0000")
+    assert (printed["trim_code"], printed["trim_vctrl"]) == ("2", "0.0000")
+    assert (printed["set_margin_ps"], printed["clear_margin_ps"], printed["high_phase_ps"], printed["low_phase_ps"],
+            printed["osc_start_dip_v"], printed["drv_rise_ps"]) == (
+        "30.0000", "45.0000", "95.0000", "160.0000", "1.0500", "31.0000")
+
+
+def test_rechoose_from_a_grid_with_the_new_figures(tmp_path, monkeypatch, capsys):
+    # the search's own grid, chosen again as make rechoose does, gives the same row; code 2 at 0 V would peak at
+    # 6.25 GHz, but its neighbour clears en 20 ps from the end of its window
+    run_search(tmp_path, monkeypatch, lambda vctrl, code: {
+        "peak": 6.25 + 0.12 * (code - 2) + vctrl, "set_margin_ps": 25.0 if code == 1 else 50.0,
+        "clear_margin_ps": 20.0 if (code, vctrl) == (2, 0.05) else 40.0})
+    searched = capsys.readouterr().out
+    monkeypatch.setattr("sys.argv", ["trim_search.py", "--grid", str(tmp_path / "trim_grid.csv")])
+    trim_search.main()
+    chosen = capsys.readouterr().out
+    assert chosen == searched
+    printed = dict(line.split(" = ") for line in chosen.splitlines() if "monotonic" not in line)
+    assert (printed["trim_rules_met"], printed["trim_code"], printed["trim_vctrl"]) == ("1", "3", "0.0000")
 
 
 def test_every_figure_of_the_pulse_measure_has_a_column(tmp_path):
@@ -380,8 +419,8 @@ def test_search_where_no_point_is_measured_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("corner", trim_table.corners)
-def test_rechoose_from_a_grid_recorded_without_the_enable_delays(tmp_path, monkeypatch, capsys, corner):
-    # as make rechoose does: choose from a grid that the search recorded before it measured the enable's delays,
+def test_rechoose_from_a_grid_recorded_without_the_enable_margins(tmp_path, monkeypatch, capsys, corner):
+    # as make rechoose does: choose from a grid that the search recorded before it measured the enable's margins,
     # then read the record as the trim table does
     grid = tmp_path / f"{corner}.csv"
     shutil.copy(root / "tests" / "cases" / "trim" / f"{corner}_before_enable_delays.csv", grid)
@@ -390,8 +429,17 @@ def test_rechoose_from_a_grid_recorded_without_the_enable_delays(tmp_path, monke
         trim_search.main()
     assert stop.value.code == 1
     output = capsys.readouterr()
-    assert "no set_delay_td recorded; no clear_delay_td recorded" in output.err
+    assert "no set_margin_ps recorded; no clear_margin_ps recorded" in output.err
     record = tmp_path / f"{corner}.txt"
     record.write_text(output.out + output.err)
     vctrl, code, width, met = trim_table.swept(record)
     assert not met and width > 0
+
+
+def test_make_trim_keeps_every_printed_figure():
+    # make trim copies the search's figures to results/trim through this grep
+    pattern = re.search(r"grep -E '([^']+)'", (root / "Makefile").read_text()).group(1)
+    printed = ["trim_rules_met", "trim_vctrl", "trim_code", "trim_tosc_ps", "monotonic_span_code0_ghz",
+               *trim_search.chosen_figures]
+    assert [name for name in printed if not re.match(pattern, f"{name} = 1.0000")] == []
+    assert re.search(pattern, "trim_search.py: no point meets the trim rules")

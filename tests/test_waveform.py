@@ -81,8 +81,8 @@ def test_pulse_command_reads_signoff_dir(tmp_path, pulse_file):
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert sorted(names) == sorted(["peak_ghz", "bw10_ghz", "vpp_mv", "duration_ns", "psd_line_dbm_mhz",
                                     "peak_margin_ghz", "drv_pulses", "tosc_margin_ps", "stage_delay_ps",
-                                    "en_margin_ps", "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v",
-                                    "set_delay_td", "clear_delay_td"])
+                                    "drv_width_ps", "drv_rise_ps", "drv_fall_ps", "drv_high_v", "high_phase_ps",
+                                    "low_phase_ps", "set_margin_ps", "clear_margin_ps", "osc_start_dip_v"])
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in result.stdout.splitlines())
 
 
