@@ -24,15 +24,15 @@ xm4r vg13 tosc 0 0 sg13_lv_nmos w=144u l=0.13u ng=72
 
 * stage three drives osc from n2, which a replica of stage three holds at its own switching point,
 * so osc sits near that point with the ring's own source impedance
-xreplica n2 n2 vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
-xstage3 n2 osc vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
+xreplica n2 n2 vr vg13 vdd 0 ring_stage_fall
+xstage3 n2 osc vr vg13 vdd 0 ring_stage_fall
 xrosc3 n2 osc 0 rppd w=0.5u l=15u b=0
 
 * stage two draws its share of the header and footer current at its own switching point
-xstage2 n1 n1 vr vg2 vdd 0 ring_stage wn=32u ngn=16 wp=144u ngp=72
+xstage2 n1 n1 vr vg2 vdd 0 ring_stage_rise
 
 * stage one draws its share of the header and footer current at the same bias
-xstage1 one_in one_out vr vg13 vdd 0 ring_stage wn=72u ngn=36 wp=72u ngp=36
+xstage1 one_in one_out vr vg13 vdd 0 ring_stage_fall
 xrone one_in one_out 0 rppd w=0.5u l=15u b=0
 
 * the buffer with fb opened by the probe

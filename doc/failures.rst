@@ -277,3 +277,33 @@ Best rejected trim row cut short by TOSC
 ----------------------------------------
 
 A trim search on the stopping ring with the longer codes, at typ_1p20V_27C, ranked first a point at VCTRL 0.85 V and code 3 over the points near 0.55 V. The 0.85 V point had three reasons against it. The points near 0.55 V missed only the enable's two windows, but they also missed them at their two VCTRL neighbours, which made four reasons. At 0.85 V the stage delay is 111.5 ps and TOSC falls 216.5 ps before EN clears. DRV is 201 ps wide and peaks at 6.84 GHz, so the glitch rather than the enable ends the pulse. A rejected row now comes from the points whose TOSC outlasts EN's clear by a stage delay, ahead of the count of reasons. On the recorded grids of the landed circuit the rule picks the same four rows (`make rechoose` at each corner).
+
+Release held back by a small inverter
+-------------------------------------
+
+With the ring's footer split, the footer of stages one and three (144 um) hangs on tosc_late, the net that also releases M5. Driven by the old 1 um by 2 um and 12 um by 24 um inverters, tosc_late rose 300 ps after TOSC, and OSC's first fall came 446 ps after TOSC's rise at slow_1p08V_85C with VCTRL at 0 V (pulse bench on the schematic core, VCTRL overridden, outside CI). The inverters are now 4 um by 8 um and 16 um by 32 um, which bring the first fall to 289 ps. M5 was cut to 8 um, since it now holds n1 only against Rosc2, and at 4 um n1 sagged to 0.83 V before the release.
+
+Enable too weak for a wide footer
+---------------------------------
+
+A stage-one footer of 96 um, tried for a stronger pull-down of s1, loaded EN so that the set stack of two 24 um PMOS raised it only to 0.75 V inside OSC's first low phase at slow_1p08V_85C. The armed latch, whose stack takes EN, then set too late in the high phase, the clear missed its low phase and DRV made two pulses (same bench). The set stack is 32 um, the clear stack 16 um and the footer 80 um, as wide as stage one's input device, and EN then sets 67 to 79 ps after OSC's first fall at the slow corners and 33 to 41 ps after it at the fast one.
+
+Stronger skew did not shorten the high phase
+--------------------------------------------
+
+On the schematic core with VCTRL at 0 V, OSC's high phase stayed between 109 and 127 ps at the slow corners over eight skews, 64 um to 120 um NMOS with 48 um to 72 um PMOS for stages one and three and 24 um to 40 um NMOS with 112 um to 200 um PMOS for stage two (same bench, VCTRL overridden). OSC's rise is a slow edge of the low phase, and stage one's fall, the first edge of the high phase, waits for it, so a stronger pull-down gains little. A stronger skew lowered OSC's top instead: with 96/48 um and 24/144 um OSC peaked at 0.96 V at slow_1p08V_85C, DRV was 54 ps wide and reached only 0.84 V, and at the fast corner with VCTRL at 0.8 V DRV was 18 ps wide. The stages are 72/72 um and 32/144 um, which give 119 and 125 ps at slow_1p08V_85C and slow_1p08V_m40C on the schematic, over the 105 ps design target.
+
+Stage one's trip set the pulse width
+------------------------------------
+
+With stage one's NMOS and footer twice its PMOS (96, 96 and 48 um), s1 fell early on OSC's slow rise and DRV was 142 ps wide at slow_1p08V_85C (5.29 GHz), while with a PMOS stronger than the pull-down (64 um NMOS and footer, 96 um PMOS) DRV followed the slow corners' high phase at 70 to 76 ps but only 38 ps at the fast corner, where a starved OSC reaches 0.96 V of 1.32 V (same bench). Stage one at 80, 80 and 96 um with stage two at 80 um and 144 um gives 87 and 92 ps at the slow corners with 37 ps falls, and 50 ps at the fast corner with VCTRL at 0.8 V.
+
+Fast and slow peaks 0.7 GHz apart
+---------------------------------
+
+With that buffer, DRV is about 50 ps at the fast corner and about 90 ps at the slow ones, so the burst peaked 0.7 to 0.8 GHz higher at fast_1p32V_m40C with VCTRL at 0.8 V than at slow_1p08V_m40C with VCTRL at 0 V for every filter tried: inductors of 2.0 to 2.4 nH, C1 of 0.15 to 0.20 pF and C2 of 0.12 to 0.15 pF (same bench). A more selective filter lowered both corners together. The inductor is 2.0 nH, which centres the two at 6.66 and 5.89 GHz on the schematic core, each just outside the trim window of 5.9 to 6.6 GHz and inside the specification's 5.5 to 7.0 GHz.
+
+Stability replica biased off its switching point
+------------------------------------------------
+
+The stability bench biased OSC through stage three from a self-biased stage two. With the skewed stages, stage two's switching point lies high and stage three's trip low, so OSC sat at 0.096 V, stage one was off and the loop had -70 dB of gain (stability bench, typical). n2 is now held by a diode-connected replica of stage three, so stage three drives OSC at its own switching point through Rosc3, and the loop has 7.2 dB of gain and 111 degrees of phase margin at typical on the schematic.

@@ -3,6 +3,14 @@ xn out in vg vss sg13_lv_nmos w={wn} l=0.13u ng={ngn}
 xp out in vr vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends ring_stage
 
+.subckt ring_stage_fall in out vr vg vdd vss
+xstage in out vr vg vdd vss ring_stage wn=72u ngn=36 wp=72u ngp=36 ; strong fall, its low trip also meets osc's slow rise early
+.ends ring_stage_fall
+
+.subckt ring_stage_rise in out vr vg vdd vss
+xstage in out vr vg vdd vss ring_stage wn=32u ngn=16 wp=144u ngp=72 ; strong rise, the one edge of the high phase that vctrl starves
+.ends ring_stage_rise
+
 .subckt ring_header vctrl vr vdd vss
 xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
 xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
@@ -13,9 +21,9 @@ xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds v
 .subckt ring tosc vctrl osc n1 n2 vdd vss
 
 * skewed stages: osc's high phase is the three strong edges, so it is the pulse
-xstage1 osc n1 vr vg13 vdd vss ring_stage wn=72u ngn=36 wp=72u ngp=36 ; strong fall, its low trip also meets osc's slow rise early
-xstage2 n1 n2 vr vg2 vdd vss ring_stage wn=32u ngn=16 wp=144u ngp=72 ; strong rise, the one edge of the high phase that vctrl starves
-xstage3 n2 osc vr vg13 vdd vss ring_stage wn=72u ngn=36 wp=72u ngp=36 ; as stage one
+xstage1 osc n1 vr vg13 vdd vss ring_stage_fall
+xstage2 n1 n2 vr vg2 vdd vss ring_stage_rise
+xstage3 n2 osc vr vg13 vdd vss ring_stage_fall
 xrosc2 n1 n2 vss rppd w=0.5u l=15u b=0                   ; about 8 kohm, well above the stage output resistance
 xrosc3 n2 osc vss rppd w=0.5u l=15u b=0                  ; matched to rosc2
 
