@@ -15,7 +15,7 @@ vwake wake_drive 0 pulse(0 {vdd} {wake_edge} 100p 100p {period/2 - 100p} 10u)
 * error control resolves the pulses, and the idle span takes steps of up to 50 ns
 .tran 1n {wake_edge + 3n} 0 50n
 .options klu
-.save v(xdut.tosc) v(trig_drive) v(vdd_pin)
+.save v(xdut.tosc) v(trig_drive) v(vdd_pin) v(xdut.drv) v(xdut.xcore.en)
 
 * spans of the two measured triggers, each from 1 ns before it
 .csparam train_fine = {first + 3*period - 1n}
@@ -76,6 +76,27 @@ foreach code 0 1 2 3
     echo width_idle_{$code}_ps = $&idle_ps
   else
     echo bank.sp: no tosc pulse on the trigger after idle at code $code
+  end
+
+  * drv pulses within tosc and the 200 ps after it, and tosc's margin over en's clear, after idle
+  meas tran tosc_fall_idle when v(xdut.tosc)=$&half td=$&edge_idle fall=1
+  let window_end = tosc_fall_idle + 200p
+  let pulses = 0
+  foreach count 1 2 3
+    let drv_rise = window_end + 1
+    meas tran drv_rise when v(xdut.drv)=$&half td=$&tosc_rise_idle rise=$count
+    if drv_rise < window_end
+      let pulses = $count
+    end
+  end
+  echo drv_pulses_{$code} = $&pulses
+  let en_fall = window_end + 1
+  meas tran en_fall when v(xdut.xcore.en)=$&half td=$&tosc_rise_idle fall=1
+  if en_fall < window_end
+    let margin_ps = 1e12 * (tosc_fall_idle - en_fall)
+    echo tosc_margin_{$code}_ps = $&margin_ps
+  else
+    echo bank.sp: en does not fall within tosc and the 200 ps after it at code $code
   end
 end
 

@@ -187,3 +187,48 @@ The plan was reviewed before design by reviewers who had only the specification 
      - low
      - The header (M6, M6f, rg and its cap) is the subcircuit ring_header in netlist/ring.spice, which the ring and the stability bench both instantiate, and the pulse model's noise deck takes it too.
      - stability bench; unit test of the noise deck
+   * - 33
+     - EN's set one gate after OSC's fall misses a 30 ps margin at the fast corner, where a gate takes about 25 ps, so every fast point would fail the trim's rule.
+     - high
+     - EN is set by a PMOS stack on OSC and the armed state that drives EN's load directly, one gate from the fall, and that load (stage one's 80 um footer) sets the delay. EN rises 33 to 41 ps after OSC's first fall at the fast corner and 67 to 79 ps after it at the slow corners (pulse bench on the schematic core, VCTRL overridden).
+     - set_margin_ps at four corners and eight mismatch samples in the pulse bench; trim rule on set_margin_ps at the point and its VCTRL neighbours; trim search at fast_1p08V_85C
+   * - 34
+     - With the strongest skew tried, OSC's high phase at the slow corners on the drawn core would be 118 to 129 ps, where a pulse that follows it puts its first null near 8 GHz.
+     - high
+     - Open. Eight skews gave 109 to 127 ps on the schematic core with VCTRL at 0 V, because stage one waits for OSC's slow rise (Design failures, Stronger skew did not shorten the high phase). DRV follows only the part of the high phase above stage one's trip, 87 to 92 ps at the slow corners on the schematic, so the pulse stays inside its budget while the high phase does not.
+     - high_phase_ps and drv_width_ps in the pulse bench; pending osc_phases
+   * - 35
+     - M6's gate sits at VCTRL from VSS at DC, so a fixed VCTRL starves the header by VDD minus VCTRL and the peak at a fixed trim row moves with the supply.
+     - high
+     - Stated as a reduction, not a hold. A header gate that follows VDD at DC is the next step for the fixed-trim target.
+     - make crossings at each process corner's own trim row; pending corner_crossings
+   * - 36
+     - A starved OSC rises slowly towards VR at the fast corner, so DRV is much narrower than OSC's high phase, which a rule on the high phase would accept.
+     - medium
+     - The trim rejects a DRV width outside 50 to 110 ps at its half swing. Stage one's NMOS, footer and PMOS are 80, 80 and 96 um, whose trip lets DRV reach about 50 ps at the fast corner while it stays under 100 ps at the slow ones, and the filter's inductor is 2.0 nH, which centres the fast and slow peaks (Design failures, Stage one's trip set the pulse width, and Fast and slow peaks 0.7 GHz apart).
+     - drv_width_ps at four corners; trim rule on drv_width_ps; trim search records
+   * - 37
+     - A ring stage one footed from TOSC pulls n1 at full drive against M5 until the release.
+     - medium
+     - The footer of stages one and three closes with the release, so M5 holds n1 only against Rosc2 and is 8 um wide.
+     - power bench at typical; high_phase_ps
+   * - 38
+     - One footer under all three stages lets stage three pull OSC down while stage two is still lowering n2, which half-opens a PMOS set stack on OSC.
+     - high
+     - The footer is split. Stage two's closes with TOSC, and that of stages one and three with the release, driven by inverters of 4/8 um and 16/32 um so that the release comes after n2 has fallen (Design failures, Release held back by a small inverter).
+     - osc_start_dip_v in the pulse bench at four corners
+   * - 39
+     - EN's clear at 0.6 td after OSC's second fall, about 29 ps at the fast corner, sits at the 30 ps floor, and a delay timed from mid-supply shortens with the skew's sharper fall.
+     - medium
+     - EN is cleared by an NMOS stack on n1 and the armed state, one gate after n1's rise, which lands a third of the low phase in and so scales with the ring. The armed state is set while OSC is high with EN set, which only the second high phase gives, and it also ends the set stack.
+     - clear_margin_ps at four corners and eight mismatch samples; trim rule on clear_margin_ps
+   * - 40
+     - Short codes end TOSC inside or just after the burst at the fast corner, so DRV makes a runt or its fall follows TOSC.
+     - medium
+     - The one-pulse claim holds for TOSC above its bound. The bank bench counts DRV's pulses at every code, and the datasheet lists the codes that clear the bound at each corner.
+     - bank bench at four corners
+   * - 41
+     - The CI time table allotted 4 CPU minutes to five benches while the bank bench alone took 300 to 490 s a corner.
+     - low
+     - The plan states the landed CI's wall time.
+     - .ci/run on a clean clone
