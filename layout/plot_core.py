@@ -3,7 +3,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 640
+WIDTH = 480
 
 source, target = sys.argv[1], sys.argv[2]
 view = lay.LayoutView()
