@@ -301,7 +301,7 @@ With stage one's NMOS and footer twice its PMOS (96, 96 and 48 um), s1 fell earl
 Fast and slow peaks 0.7 GHz apart
 ---------------------------------
 
-With that buffer, DRV is about 50 ps at the fast corner and about 90 ps at the slow ones, so the burst peaked 0.7 to 0.8 GHz higher at fast_1p32V_m40C with VCTRL at 0.8 V than at slow_1p08V_m40C with VCTRL at 0 V for every filter tried: inductors of 2.0 to 2.4 nH, C1 of 0.15 to 0.20 pF and C2 of 0.12 to 0.15 pF (same bench). A more selective filter lowered both corners together. The inductor is 2.0 nH, which centres the two at 6.66 and 5.89 GHz on the schematic core, each just outside the trim window of 5.9 to 6.6 GHz and inside the specification's 5.5 to 7.0 GHz.
+With that buffer, DRV is about 50 ps at the fast corner and about 90 ps at the slow ones, so the burst peaked 0.7 to 0.8 GHz higher at fast_1p32V_m40C with VCTRL at 0.8 V than at slow_1p08V_m40C with VCTRL at 0 V for every filter tried: inductors of 2.0 to 2.4 nH, C1 of 0.15 to 0.20 pF and C2 of 0.12 to 0.15 pF (same bench). A more selective filter lowered both corners together. An inductor of 2.0 nH centred the two at 6.66 and 5.89 GHz on the schematic core. The drawn core slows the ring at the slow corners by about 10 %, and there 2.0 nH gave 5.73 GHz at slow_1p08V_m40C and 6.62 GHz at the fast corner with VCTRL at 0.8 V, and 1.9 nH gave 5.84 and 6.80 GHz (pulse bench, drawn core, VCTRL overridden). The inductor is 1.95 nH, which leaves both about 0.3 GHz inside the specification's 5.5 to 7.0 GHz, and each outside the trim window of 5.9 to 6.6 GHz.
 
 Stability replica biased off its switching point
 ------------------------------------------------
