@@ -54,3 +54,10 @@ def test_a_figure_printed_twice_is_refused(tmp_path):
 def test_a_missing_log_is_refused(tmp_path):
     with pytest.raises(SystemExit, match="post.log is missing"):
         datasheet_tables.design_table(["typ_1p20V_27C"], tmp_path, "post.log", datasheet_tables.pulse_figures, "drv")
+
+
+def test_bank_codes_keep_their_order_and_a_missing_margin_is_not_measured():
+    lines = datasheet_tables.design_table(["typ_1p20V_27C"], cases / "bank", "run.log", datasheet_tables.bank_figures,
+                                          "bank")
+    typical = [line.removeprefix("     - ") for line in "\n".join(lines).split("   * - ")[2].splitlines()[1:]]
+    assert typical == ["1", "-25.5", "1", "96.2", "2", "not measured", "1", "340"]
