@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Findings 1 to 9 come from the first review. Findings 10 to 12 come from the waveforms and trim records of the first circuit, and 13 to 17 from a second review of the revised plan, which was worked by hand and with ideal-waveform spectra. Case S1 was found while building the first circuit, and cases S2 and S3 on the drawn core. Findings 18 to 21 come from the landed circuit's waveforms at the four corners with the ring, enable and buffer nodes saved, and 22 to 26 from a third review of the revised plan, worked by hand and with ideal trapezoid pulses through the filter. Finding 27 comes from a reading of the measures and their tests, 28 from the sequencer's routed timing, 29 to 31 from a reading of the sequencer's RTL and benches and a probe of its routed netlist in Icarus, and 32 from a reading of the benches.
+The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, recomputed the budgets and reported the faults they could show. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix taken into the design and the test or run that covers it. Findings 1 to 9 come from the first review. Findings 10 to 12 come from the waveforms and trim records of the first circuit, and 13 to 17 from a second review of the revised plan, which was worked by hand and with ideal-waveform spectra. Case S1 was found while building the first circuit, and cases S2 and S3 on the drawn core. Findings 18 to 21 come from the landed circuit's waveforms at the four corners with the ring, enable and buffer nodes saved, and 22 to 26 from a third review of the revised plan, worked by hand and with ideal trapezoid pulses through the filter. Finding 27 comes from a reading of the measures and their tests, 28 from the sequencer's routed timing, 29 to 31 from a reading of the sequencer's RTL and benches and a probe of its routed netlist in Icarus, and 32 from a reading of the benches. Findings 33 to 41 come from a fourth review of the plan revised for a skewed ring, worked by hand and on a copy of the landed circuit with skewed stages on the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 10
      - Stage one enabled with TOSC drives s1 low at once, since OSC idles at VDD, so DRV made one pulse of 150 to 230 ps from TOSC's rise to OSC's first fall. Its first spectral null lay in band, the spectrum was flat within 1 dB from 5.5 to 8.5 GHz, and one of eight mismatch samples peaked at 8.19 GHz.
      - high
-     - The enable block sets EN at OSC's first fall and clears it at n2's second rise, one stage ahead of OSC's second fall, and a strong pull-up on s1 then ends DRV, so DRV is high for about two stage delays and both of its edges come from ring transitions. The trim rejects points with other than one DRV pulse or a peak within 0.4 GHz of a limit.
+     - The enable block sets EN inside OSC's first low phase and clears it inside the second, so stage one passes exactly one of OSC's high phases and both of DRV's edges come from ring transitions. The ring's stages are skewed so that this high phase, made of the three fast edges, is the pulse (findings 33 to 39). The trim rejects points with other than one DRV pulse or a peak within 0.4 GHz of a limit.
      - pulse bench, drv_pulses and peak_margin_ghz at every corner and mismatch sample; spectral_peak_mismatch; trim records of the peak over VCTRL
    * - 11
      - Inverters one and two of the glitch generator have different trip points, so a TRIG edge of a nanosecond or more moved the first circuit's spectral peak by more than 1 GHz.
@@ -105,8 +105,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - S2
      - On the extracted core the enable's set and clear paths each take about three stage delays, against the plan's budgets of under 3 td and under 2 td. At typical EN rises 3 ps before OSC's rise; in the core_pulse bench it rises 6 ps after it and the core alone peaks at 7.08 GHz; at slow_1p08V_85C it rises 50 ps after it (pulse and core_pulse benches at each trim row, extracted core, outside CI).
      - high
-     - Open. Stage one on n2 gave a stage delay of margin at typical but no usable point at the fast corner (Design failures, Enable edges a few picoseconds from OSC's).
-     - pulse bench, en_margin_ps at every corner and mismatch sample; pending enable_margin
+     - Replaced by the enable of findings 33 and 39, whose edges lie inside OSC's low phases, which the skew lengthens. Stage one on n2 had given a stage delay of margin at typical but no usable point at the fast corner (Design failures, Enable edges a few picoseconds from OSC's).
+     - pulse and core_pulse benches, set_margin_ps and clear_margin_ps at every corner and mismatch sample
    * - S3
      - The VCTRL gate node of the header M6 dips by about 60 mV in each burst through M6's gate-drain capacitance and takes charge from VCTRL's 10 kohm source meanwhile, so a 200 MHz train lifts it by 15 mV over eight bursts at slow_1p08V_m40C so the header conducts less and the train's zero crossings come 17 to 22 ps later than those of the first burst after idle (wakeup bench at slow_1p08V_m40C, extracted core, rerun with the ring's inner nodes saved).
      - high
@@ -115,17 +115,17 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 18
      - The enable's delays were budgeted in gate delays while its windows are in stage delays. On the landed circuit the set delay after OSC's first fall read 2.84, 3.21, 2.49 and 1.56 td and the clear delay after n2's second rise 3.93, 5.01, 3.47 and 2.53 td at typ, slow 85 C, slow -40 C and fast, against windows of 0 to 3 and 1 to 4 td. At slow_1p08V_85C EN rose 51 ps after OSC's rise and DRV reached 0.65 V.
      - high
-     - Open. The pulse, core_pulse and trim benches print set_delay_td and clear_delay_td, and the trim search rejects a point less than half a stage delay inside either window, or whose VCTRL neighbours are. An enable and n2-gated buffer built to the revised plan on the schematic did not hold both windows at the slow corners, because a loaded gate in this kit takes about one stage delay (Design failures, An n2-gated buffer and a ring that stops).
-     - set_delay_td and clear_delay_td in the pulse bench; trim search records; pending enable_margin
+     - The windows are now OSC's low phases, which the skewed ring makes about 1.5 times its high phase, and EN's edges are one gate from OSC's first fall and from n1's rise after the second (findings 33 and 39). The pulse, core_pulse and trim benches print set_margin_ps and clear_margin_ps, and the trim rejects a margin under 30 ps at a point or its VCTRL neighbours. The n2-gated buffer built to the earlier plan did not hold both windows at the slow corners, because a loaded gate in this kit takes about one stage delay there (Design failures, An n2-gated buffer and a ring that stops).
+     - set_margin_ps and clear_margin_ps in the pulse and core_pulse benches; trim search records
    * - 19
      - A broad filter let the pulse's shape set the peak: the Butterworth section at 6.5 GHz read 5.26 GHz at slow_1p08V_85C and 7.29 GHz at slow_1p08V_m40C.
      - high
-     - A selective third-order high-pass behind about 35 ohm of rppd, C1 of about 0.20 pF, 1.8 nH and C2 of about 0.15 pF, whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench). The pulse model prints that peak at each corner (filter_peak_ghz).
+     - A selective third-order high-pass behind about 35 ohm of rppd, C1 of about 0.20 pF, 1.95 nH and C2 of about 0.15 pF. The pulse model prints its response peak from DRV at each corner. The pulse model prints that peak at each corner (filter_peak_ghz).
      - spectral_peak at every corner; model bench filter_peak_ghz; trim search records
    * - 20
      - A stage two skewed to a low trip point let DRV fall in 78 ps at typical and about 100 ps at the slow corners.
      - medium
-     - Open. The pulse bench prints drv_rise_ps and drv_fall_ps. The n2-gated buffer that removes the skew was not kept (Design failures).
+     - Stage two is 80 um by 144 um and stage one's PMOS 96 um, so s1 rises fast and DRV falls in under 50 ps at every corner (Design failures, Stage one's trip set the pulse width). The n2-gated buffer of the earlier plan was not kept.
      - drv_rise_ps and drv_fall_ps in the pulse bench; pending drv_edges
    * - 21
      - make pulse with a new virtual environment stopped in layout/core.py, because the kit's PCell library imports psutil.
@@ -150,12 +150,12 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 25
      - A clear window of 1.5 to 3.5 td after n2's rise tolerates a spread of delay over td of 2.33 to 1, while the landed enable spread 1.98 to 1 over four corners alone; starting a VDD path earlier does not help.
      - high
-     - Open, as finding 18.
-     - set_delay_td and clear_delay_td; pending enable_margin
+     - Closed as finding 18: the clear now follows n1's rise, one gate, inside a low phase that scales with the ring.
+     - clear_margin_ps in the pulse and core_pulse benches
    * - 26
      - With the ring running on for the whole TOSC, M6's gate climbs about 15 mV over a 200 MHz train, 18.4 ps of crossing error at slow_1p08V_m40C.
      - high
-     - Open. A ring that stops once the enable is done was built on the schematic and ended the ring about 13 stage delays after TOSC's rise, but it came with the enable that was not kept. The wakeup bench now names the supply residue and the gate level at each trigger.
+     - The ring runs for the whole TOSC, so the trim takes the shortest code that clears TOSC's bound. A ring that stops once the enable is done was built and drawn, and drew more energy at typical than it saved (Design failures, A ring that stops, on the landed enable), so the plan no longer asks for it. M6's gate resistor of about 1 kohm recharges the gate between bursts. The wakeup bench names the supply residue and the gate level at each trigger.
      - wakeup_timing; wakeup bench gate_level and vdd_residue figures
    * - 27
      - measure_pulse printed drv_pulses = 0 and exited 0, so a record with no DRV pulse and 14 mV of filter ringing at 6.25 GHz passed core_spectral_peak at 6.25 GHz.
