@@ -13,7 +13,7 @@ Block diagram
                                  D2 D1                 VCTRL
                                    |                     |
     TRIG --> [ trigger_input ] --> [ glitch ] --TOSC--+--> [ ring ] --OSC--+--> [ buffer ] --DRV--> [ filter ] --> OUT
-                                                      |       | n2         |         ^             Rs, C1, L, C2
+                                                      |       | n1         |         ^             Rs, C1, L, C2
                                                       +---> [ enable ] <---+         |
                                                                 +-------- EN --------+
                                                       |<------------- core, drawn ------------>|
@@ -30,13 +30,13 @@ Block diagram
    * - glitch
      - Turns each rising TRIG edge into the enabling pulse TOSC. Its delay node carries a fixed 200 fF cap_cmim and two switched ones (C and 2C) behind transmission gates, so D2 D1 set the TOSC width
    * - ring
-     - Three equal stages (ring_stage) on a virtual supply VR, with rppd Rosc across stages two and three, a footer gated by TOSC, a header M6 tuned by VCTRL beside a small fixed header M6f, and a PMOS that holds n1 at VDD until the ring is released
+     - Three skewed stages on a virtual supply VR. Stages one and three (ring_stage_fall, 72 um NMOS and 72 um PMOS) pull down strongly and stage two (ring_stage_rise, 32 um and 144 um) pulls up strongly, so OSC's high phase is made of the three fast edges. rppd Rosc lie across stages two and three. Stage two's footer closes with TOSC, and that of stages one and three with the release of n1, which a PMOS holds at VDD until then. A header M6 tuned by VCTRL lies beside a small fixed header M6f
    * - enable
-     - Sets EN at OSC's first fall after TOSC rises and clears it one ring stage ahead of OSC's second fall, and holds EN low while TOSC is low
+     - Sets EN one gate after OSC's first fall through a PMOS stack on OSC, and clears it one gate after n1's rise that follows OSC's second fall through an NMOS stack, once OSC's second high phase has armed it. Holds EN low while TOSC is low
    * - buffer
-     - Stage one is an inverter with rppd feedback Rf, switched on by EN through a footer and an output pull-up. Stage two is a wide inverter with a low trip point that drives the filter
+     - Stage one is an inverter with rppd feedback Rf, switched on by EN through a footer and an output pull-up. Stage two is an inverter of 80 um and 144 um that drives the filter
    * - filter
-     - An rppd source termination of about 35 ohm and a selective third-order high-pass (series C1 of about 0.20 pF, shunt L of 1.8 nH, series C2 of about 0.15 pF) whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench). L is a lumped model with a Q of 10, outside the drawn core
+     - An rppd source termination of about 35 ohm and a selective third-order high-pass (series C1 of about 0.20 pF, shunt L of 1.95 nH, series C2 of about 0.15 pF). The model bench prints its response peak from DRV at each corner (filter_peak_ghz). L is a lumped model with a Q of 10, outside the drawn core
    * - decap
      - On-chip cap_cmim decoupling, part of it behind an rppd that damps the supply resonance
    * - ook_sequencer
@@ -45,11 +45,11 @@ Block diagram
 Operation
 ---------
 
-With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 530 to 1100 ps over the four codes at typical (bank bench, CI run of commit fe36c0e). The ring's footer closes and n1 is released, so the ring runs from one fixed starting state at a stage delay td that VCTRL sets. EN rises at OSC's first fall, while OSC is low, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises. DRV falls when s1 passes stage two's trip point on its way back up, and the enable clears EN while OSC is low again. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. When TOSC falls the ring stops and every node returns to its idle level.
+With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, @TOSCRANGE over the four codes at typical (bank bench, @RUN). Stage two's footer closes and n2 falls, while OSC stays at VDD because stages one and three have no footer yet. Two inverters later n1 is released and the footer of stages one and three closes, so the ring runs from one fixed starting state. The stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period, and its low phase, made of the three slow edges, about two thirds. VCTRL starves the pull-ups and lengthens both. EN rises one gate after OSC's first fall, inside OSC's first low phase, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises, and OSC's next fall returns s1 high and DRV falls, so DRV follows OSC's second high phase. That high phase arms the enable, which clears EN one gate after n1's next rise, inside OSC's second low phase. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. The ring runs until TOSC falls, and then every node returns to its idle level.
 
 .. include:: burst_figures.rst
 
-The TOSC margin is the time from EN's fall to TOSC's fall, and the EN margin the distance of EN's edges from OSC's, negative where EN rises after OSC's rise. The set and clear delays count EN's rise from OSC's first fall and EN's fall from n2's second rise in ring stage delays. DRV is about 100 ps wide at every trim row, and the selective filter holds the peak between 5.79 and 6.60 GHz over the corners (see `Known limitations`_ for the enable's timing).
+OSC's phases are taken at mid-supply. The high phase is the one that DRV follows, and the low phase the shorter of the two that hold EN's edges. The set and clear margins are the distances of EN's rise and fall from the nearer end of the low phase that holds each, negative outside it. The TOSC margin is the time from EN's fall to TOSC's fall, and OSC before release is OSC's lowest level from TOSC's rise to n1's first fall. @DRVSUMMARY
 
 The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its response peak, so the burst peaks between the two. The filter is selective, so the peak follows the filter more than the pulse: a broad Butterworth section at 6.5 GHz moved the peak by about -30 MHz per ps of pulse width (a hand estimate for trapezoids) and passed each corner's edge rate into it. VCTRL still tunes the peak through the pulse width.
 
@@ -176,7 +176,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, an enable set or clear delay less than half a stage delay inside its window, or such a delay at a VCTRL neighbour, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose TOSC outlasts EN's clear by a stage delay, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run with the selective filter.
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a set or clear margin under 30 ps there or at either VCTRL neighbour, a DRV width outside 50 to 110 ps, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose TOSC outlasts EN's clear by a stage delay, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run on the skewed ring's drawn core (@TRIMRUN).
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +279,7 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow of the ihp-sg13g
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core measures 132.2 um by 31.0 um. It is DRC clean and matches its schematic in the CI run of commit fe36c0e, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length. Each device is folded into rows of at most 20 fingers. The split footer lies under the stages, the header in two rows above them with its gate cap over it, and the two Rosc resistors stand side by side past stage three. The enable and the buffer sit at the ring's OSC end, and DRV leaves at the right edge. The core measures 59.6 um by 37.7 um (@AREA um2). It is DRC clean and matches its schematic in the @RUN, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -300,7 +300,7 @@ Changes from the 0.18 um design
      - Only leakage may flow between bursts, and a divider draws static current
    * - Buffer
      - Rf always connected, stage one always biased
-     - Stage one switched by EN through a footer and an output pull-up, EN set and cleared by ring transitions
+     - Stage one switched by EN through a footer and an output pull-up, EN set one gate after OSC's first fall and cleared one gate after n1's rise that follows its second
      - A switch in series with Rf can't conduct at mid-rail at the slow, cold corner, where Vtn plus the magnitude of Vtp exceeds 1.08 V. An enable timed by TOSC puts an edge of its own into DRV
    * - Trigger
      - Glitch inverters fed from the pin
@@ -312,7 +312,7 @@ Changes from the 0.18 um design
      - An NMOS switch charges its capacitor only to VDD minus Vtn, which creeps with idle time
    * - Burst
      - TOSC of one to two and a half ring periods, every ring cycle reaches the output
-     - One DRV pulse of about two stage delays, TOSC two ring periods or more
+     - One DRV pulse as wide as OSC's second high phase, TOSC two ring periods or more
      - A -10 dB band of 3 GHz or more around 5.5 to 7 GHz needs one pulse of 80 to 120 ps
    * - Tuning header
      - M6 alone, gate at VCTRL
@@ -320,15 +320,15 @@ Changes from the 0.18 um design
      - VR stays defined over VCTRL from 0 V to VDD, and supply ripple leaves M6's gate-source voltage unchanged
    * - Ring stages
      - Rosc needed to reach the ring frequency with minimum devices
-     - Stages sized for drive into the buffer, Rosc sets the tuning range
-     - Lower supply, faster devices
+     - Skewed stages, so that OSC's high phase is about a third of the period, with Rosc setting the tuning range
+     - A symmetric ring's half period is about 140 ps at the slow corners, where a pulse that follows it has its first spectral null in band, and a gate that cuts it takes about one stage delay there
    * - Filter inductor
      - On chip
      - Lumped model with a Q of 10, outside the drawn core
      - The kit has no inductor model
    * - Filter response
      - C1 0.20 pF, L 1.6 nH, C2 0.13 pF, selective
-     - Selective again, C1 about 0.20 pF, L 1.8 nH, C2 about 0.15 pF, behind about 35 ohm of rppd
+     - Selective again, C1 about 0.20 pF, L 1.95 nH, C2 about 0.15 pF, behind about 35 ohm of rppd
      - A broad Butterworth response let each corner's pulse shape move the peak from 5.26 to 7.29 GHz, and the termination keeps the fast corner's line PSD down
 
 The idle node is held without a resistive divider. With TOSC low the footer is open, so no stage has a path to VSS. The PMOS M5 holds n1 at VDD, the Rosc resistors carry that level to n2 and OSC, and two small PMOS devices return n2 and OSC to VDD as soon as TOSC falls. M6f keeps VR at VDD at any VCTRL. EN is low, so stage one's footer is open and its pull-up holds s1 at VDD, both ends of Rf sit at VDD and no current flows in it, and stage two holds DRV at VSS. The bank capacitors follow the delay node to VDD in every cycle. Every burst therefore starts from one state, and the idle supply current is leakage alone.

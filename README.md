@@ -2,13 +2,13 @@
 
 pigeon-chirp is an impulse-radio UWB pulse generator IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for ranging tags. Every rising edge on TRIG gives one sub-nanosecond burst into 50 ohm, centred in the 3.1 to 10.6 GHz band and kept under the FCC indoor level. It is a gated ring oscillator carried from the 0.18 um generator of "Ultra Low-Power Low-Complexity Tunable 3–10 GHz IR-UWB Pulse Generator" (L. Nagy et al., sections 3 and 4).
 
-A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a stage delay that VCTRL tunes. The enable block switches the buffer's first stage on at OSC's first fall and off at n2's second rise, one ring stage ahead of OSC's second fall, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A selective third-order high-pass LC filter behind about 35 ohm of source termination, whose response from DRV peaks near 6.9 GHz at typical (6.74 to 7.18 GHz over the corners, model bench), shapes that pulse into the burst at OUT and holds its spectral peak near 6.3 GHz for pulses of about 100 ps. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
+A trigger input stage squares TRIG, and the glitch generator turns each rising edge into an enabling pulse TOSC whose width the bank bits D2 D1 set. While TOSC is high the three-stage ring runs from one fixed starting state, at a speed that VCTRL tunes. Its stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period and its low phases about two thirds. The enable block switches the buffer's first stage on one gate after OSC's first fall and off one gate after n1's rise that follows OSC's second fall, each inside a low phase of OSC, so stage one passes exactly one of OSC's high phases and the buffer output DRV makes one pulse per burst, with both edges timed by OSC's transitions. A selective third-order high-pass LC filter behind about 35 ohm of source termination shapes that pulse into the burst at OUT and holds its spectral peak near 6.3 GHz for pulses of 55 to 100 ps. Between bursts every stage is gated off and only leakage flows. An on-off-keying sequencer in SystemVerilog can send a byte as triggers.
 
 ```
                               D2 D1                 VCTRL
                                 |                     |
  TRIG --> [ trigger_input ] --> [ glitch ] --TOSC--+--> [ ring ] --OSC--+--> [ buffer ] --DRV--> [ filter ] --> OUT
-                                                   |       | n2         |         ^             Rs, C1, L, C2
+                                                   |       | n1         |         ^             Rs, C1, L, C2
                                                    +---> [ enable ] <---+         |
                                                              +-------- EN --------+
                                                    |<------------- core, drawn ------------>|
@@ -55,7 +55,7 @@ The pulse bench prints the enable's set delay after OSC's first fall and its cle
 
 | Command | What it does |
 |---|---|
-| `make pulse` | Installs the Python packages into the python3 on PATH, for which a virtual environment is advised, draws the core, runs the pulse bench at the typical corner on the extracted core, prints its figures and writes build/pulse.png (TRIG, TOSC, OSC, EN, DRV, the burst and its spectrum) |
+| `make pulse` | Installs the Python packages into the python3 on PATH, for which a virtual environment is advised, draws the core, runs the pulse bench at the typical corner on the extracted core, prints its figures and writes build/pulse.png (TRIG, TOSC, OSC, n1, n2, EN, s1, DRV, the burst and its spectrum) |
 | `make test` | Installs the Python packages, runs the unit tests, builds the sequencer for d_cosim, draws the core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs it from .ci/run, which makes a new virtual environment in build/venv and puts it first on PATH, because the benches call python3 from PATH |
 | `make layout` | Draws the core into build/layout/core.gds with layout/core.py |
 | `make layout-png` | Remakes doc/core_layout.png from the drawn core with layout/plot_core.py |
@@ -82,7 +82,7 @@ The sequencer ook_sequencer has the ports clk, rst_n (low-active, asserted at on
 
 ## Layout
 
-layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. One ring_stage cell is placed three times with loop tracks of equal length, the two Rosc resistors lie alike, the enable sits beside the ring's OSC end and the buffer under the ring's last stage. The core is 132.2 um by 31.0 um (4099 um2 in the CI run of commit fe36c0e), over the 60 um by 40 um target, because three stages of 48 um by 96 um lie side by side. Its extraction (capacitance only) carries 524 fF of wiring in the CI run of commit fe36c0e, of which 56 to 66 fF sit on each of the ring's loop nodes (signoff extract of the same layout), most of it inside the kit's own device drawings. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length, and the two Rosc resistors stand alike side by side. The enable and the buffer sit at the ring's OSC end. The core is 59.6 um by 37.7 um (@AREA um2 in the @RUN), inside the 60 um by 40 um target. Its extraction (capacitance only) carries @WIRING fF of wiring in the same run, of which @LOOPCAP fF sit on OSC, n1 and n2. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
 
 ![core layout](doc/core_layout.png)
 
