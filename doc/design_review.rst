@@ -210,12 +210,12 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 37
      - A ring stage one footed from TOSC pulls n1 at full drive against M5 until the release.
      - medium
-     - The footer of stages one and three closes with the release, so M5 holds n1 only against Rosc2 and is 8 um wide.
+     - The footer of stages one and three closes with the release, so M5 holds n1 only against Rosc2 and is 8 um wide. At typical with VCTRL at 0.5 V and code 1 the circuit drew 0.897 mW with the split footer and 0.938 mW with both footers closed by TOSC (power bench on the schematic core, outside CI).
      - power bench at typical; high_phase_ps
    * - 38
      - One footer under all three stages lets stage three pull OSC down while stage two is still lowering n2, which half-opens a PMOS set stack on OSC.
      - high
-     - The footer is split. Stage two's closes with TOSC, and that of stages one and three with the release, driven by inverters of 4/8 um and 16/32 um so that the release comes after n2 has fallen (Design failures, Release held back by a small inverter).
+     - The footer is split. Stage two's closes with TOSC, and that of stages one and three with the release, driven by inverters of 4/8 um and 16/32 um so that the release comes after n2 has fallen (Design failures, Release held back by a small inverter). With both footers closed by TOSC, OSC dipped to 71 to 72 % of VDD before the release at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, and with the split footer it stays at 86 % or more (pulse bench on the schematic core, VCTRL overridden, outside CI).
      - osc_start_dip_v in the pulse bench at four corners
    * - 39
      - EN's clear at 0.6 td after OSC's second fall, about 29 ps at the fast corner, sits at the 30 ps floor, and a delay timed from mid-supply shortens with the skew's sharper fall.
