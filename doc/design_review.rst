@@ -215,7 +215,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 38
      - One footer under all three stages lets stage three pull OSC down while stage two is still lowering n2, which half-opens a PMOS set stack on OSC.
      - high
-     - The footer is split. Stage two's closes with TOSC, and that of stages one and three with the release, driven by inverters of 4/8 um and 16/32 um so that the release comes after n2 has fallen (Design failures, Release held back by a small inverter). With both footers closed by TOSC, OSC dipped to 71 to 72 % of VDD before the release at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, and with the split footer it stays at 86 % or more (pulse bench on the schematic core, VCTRL overridden, outside CI).
+     - The footer is split. Stage two's closes with TOSC, and that of stages one and three with the release, driven by inverters of 4/8 um and 16/32 um so that the release comes after n2 has fallen (Design failures, Release held back by a small inverter). With both footers closed by TOSC, OSC dipped to 71 to 72 % of VDD before the release at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C, and with the split footer it stayed at 80 % or more on the drawn core (pulse bench, VCTRL overridden, outside CI).
      - osc_start_dip_v in the pulse bench at four corners
    * - 39
      - EN's clear at 0.6 td after OSC's second fall, about 29 ps at the fast corner, sits at the 30 ps floor, and a delay timed from mid-supply shortens with the skew's sharper fall.
