@@ -307,3 +307,8 @@ Stability replica biased off its switching point
 ------------------------------------------------
 
 The stability bench biased OSC through stage three from a self-biased stage two. With the skewed stages, stage two's switching point lies high and stage three's trip low, so OSC sat at 0.096 V, stage one was off and the loop had -70 dB of gain (stability bench, typical). n2 is now held by a diode-connected replica of stage three, so stage three drives OSC at its own switching point through Rosc3, and the loop has 7.2 dB of gain and 111 degrees of phase margin at typical on the schematic.
+
+Stage one's loop gain at the fast corner, again
+-----------------------------------------------
+
+With Rf at about 4 kohm, the stability bench read 1.7 dB of low-frequency loop gain at fast_1p32V_m40C with VCTRL at 0.75 V and 0.6 dB at 0.85 V, where a fast trim row is likely, because the starved header biases OSC low against stage one's trip and s1 sits near VDD (stability bench on the schematic buffer, VCTRL overridden). Rf is now about 3.5 kohm (0.6 um by 8 um, which the drawing takes without moving its ends), which gives 5.0 and 5.7 dB with 122 and 119 degrees of phase margin at 0.85 and 0.9 V. The burst moved by 0.01 GHz or less with the change at fast_1p32V_m40C and slow_1p08V_85C (pulse bench on the schematic core). The typical trim search had already started with the 4 kohm Rf, and the other searches ran with 3.5 kohm.

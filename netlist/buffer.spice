@@ -6,7 +6,7 @@ xs1p s1 osc vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48     ; fast rise of s1, so d
 xs1f vb en vss vss sg13_lv_nmos w=80u l=0.13u ng=40      ; footer, as wide as the input device
 xs1k vb en vdd vdd sg13_lv_pmos w=1u l=0.13u             ; precharges the footer node between bursts
 xs1u s1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; holds s1 at vdd while en is low, where it already sits at each en edge
-xrf s1 fb vss rppd w=0.5u l=8u b=0                       ; about 4 kohm, loop gain above unity at fast transistors with wcs resistors
+xrf s1 fb vss rppd w=0.6u l=8u b=0                       ; about 3.5 kohm, keeps loop gain at the fast corner where a starved ring biases osc low
 
 * stage two
 xs2n drv s1 vss vss sg13_lv_nmos w=80u l=0.13u ng=40     ; drv falls within 50 ps into the filter
