@@ -291,7 +291,7 @@ A stage-one footer of 96 um, tried for a stronger pull-down of s1, loaded EN so 
 Stronger skew did not shorten the high phase
 --------------------------------------------
 
-On the schematic core with VCTRL at 0 V, OSC's high phase stayed between 109 and 127 ps at the slow corners over eight skews, 64 um to 120 um NMOS with 48 um to 72 um PMOS for stages one and three and 24 um to 40 um NMOS with 112 um to 200 um PMOS for stage two (same bench, VCTRL overridden). OSC's rise is a slow edge of the low phase, and stage one's fall, the first edge of the high phase, waits for it, so a stronger pull-down gains little. A stronger skew lowered OSC's top instead: with 96/48 um and 24/144 um OSC peaked at 0.96 V at slow_1p08V_85C, DRV was 54 ps wide and reached only 0.84 V, and at the fast corner with VCTRL at 0.8 V DRV was 18 ps wide. The stages are 72/72 um and 32/144 um, which give 119 and 125 ps at slow_1p08V_85C and slow_1p08V_m40C on the schematic, over the 105 ps design target.
+On the schematic core with VCTRL at 0 V, OSC's high phase stayed between 109 and 127 ps at the slow corners over eight skews, 64 um to 120 um NMOS with 48 um to 72 um PMOS for stages one and three and 24 um to 40 um NMOS with 112 um to 200 um PMOS for stage two (same bench, VCTRL overridden). OSC's rise is a slow edge of the low phase, and stage one's fall, the first edge of the high phase, waits for it, so a stronger pull-down gains little. A stronger skew lowered OSC's top instead: with 96/48 um and 24/144 um OSC peaked at 0.96 V at slow_1p08V_85C, DRV was 54 ps wide and reached only 0.84 V, and at the fast corner with VCTRL at 0.8 V DRV was 18 ps wide. Lighter loads and a wider header did no better at slow_1p08V_85C, against 115 ps for the same stages and buffer: M6 at 400 um in place of 288 um gave 112 ps, M8 and M9 at 6 um 115 ps, M5 at 4 um 115 ps, and a buffer stage one of 32 um by 32 um, a third of its load on OSC, 109 ps (same bench). The stages are 72/72 um and 32/144 um, which give 119 and 125 ps at slow_1p08V_85C and slow_1p08V_m40C on the schematic, and 132 and 139 ps on the drawn core, over the design targets of 105 and 115 ps (pulse bench, drawn core, VCTRL 0 V, outside CI).
 
 Stage one's trip set the pulse width
 ------------------------------------
