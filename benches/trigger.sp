@@ -10,8 +10,8 @@ pigeon-chirp burst against the trigger's edge rate and its minimum high and low 
 
 * minimum trigger high and low times at the pin, recorded in results/trigger/results.txt
 * tosc falls with trig, so a short high time ends the ring early: at 1.0 ns tosc still outlasts en's clear by
-* 107 ps at fast_1p32V_m40C, the least of the four corners, and the ring's shorter run leaves the header
-* closer to rest for the second burst, which at slow_1p08V_m40C is the limit
+* 177 ps at fast_1p32V_m40C, the least of the four corners, and the ring's shorter run leaves the header
+* closer to rest for the second burst
 .param high_time = 1.0n
 .param low_time = 2.0n
 
