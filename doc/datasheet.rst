@@ -78,7 +78,7 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-TRIG must stay high for at least 1.0 ns and low for at least 2.0 ns. TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 107 ps or more at the four corners, over two stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit c2a4cf5). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.027 GHz and 1.9 % of the reference burst at typ_1p20V_27C, slow_1p08V_85C and fast_1p32V_m40C. At slow_1p08V_m40C the second one moves its peak by 0.099 GHz, just inside the bench's 0.1 GHz, because the header has not yet recovered from the first burst and the top of the spectrum is flat there. With edges of 2 ns the burst moves by 0.008 GHz or less.
+TRIG must stay high for at least 1.0 ns and low for at least 2.0 ns. TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 177 ps or more at the four corners, over four stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit bcec0e6). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.019 GHz and 1.7 % of the reference burst at the four corners. With edges of 2 ns the burst moves by 0.004 GHz or less.
 
 .. list-table:: ook_sequencer
    :header-rows: 1

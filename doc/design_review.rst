@@ -70,7 +70,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 12
      - TOSC ends as soon as TRIG falls, so a trigger shorter than TOSC cuts the burst, and no minimum trigger width was stated.
      - medium
-     - TRIG's minimum high time is 1.0 ns and its minimum low time 2.0 ns, stated in the ports table. A trigger shorter than TOSC ends TOSC, and at 1.0 ns with code 3 TOSC still outlasts EN's clear by 107 ps or more at the four corners, so the burst is complete.
+     - TRIG's minimum high time is 1.0 ns and its minimum low time 2.0 ns, stated in the ports table. A trigger shorter than TOSC ends TOSC, and at 1.0 ns with code 3 TOSC still outlasts EN's clear by 177 ps or more at the four corners (trigger bench by results/trigger/run.sh on commit bcec0e6), so the burst is complete.
      - trigger bench at the minimum high and low times
    * - 13
      - VCTRL holds the ring stage delay while the glitch's inverters are not tuned, so at ss and 85 C every code ended TOSC after OSC's second rise (a second pulse) and at ff only code 3 reached the stop window.
@@ -165,7 +165,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - 28
      - Between consecutive ones at 200 MHz the routed sequencer's trig is low for 2.43 ns at the slow Liberty corner against TRIG's 2.5 ns minimum low time.
      - high
-     - TRIG's minimum times are 1.0 ns high and 2.0 ns low, 3.0 ns in all. A short TRIG ends TOSC, and so the ring, once the burst is made, which leaves the header closer to rest for the next burst. The trigger bench with code 3 keeps two bursts at these times within 0.1 GHz and 5 % at every corner, at slow_1p08V_m40C by 0.001 GHz (trigger bench by results/trigger/run.sh on commit c2a4cf5). flow/run.sh prints trig's shortest high and low times for a 45 to 55 % clock from the routed timing, 2.0148 and 2.1508 ns at the slow Liberty corner (flow bench run on commit 1e55c98), and fails when they fall under TRIG's minimum times.
+     - TRIG's minimum times are 1.0 ns high and 2.0 ns low, 3.0 ns in all. A short TRIG ends TOSC, and so the ring, once the burst is made, which leaves the header closer to rest for the next burst. The trigger bench with code 3 keeps two bursts at these times within 0.019 GHz and 1.7 % of the reference at every corner on the skewed ring (trigger bench by results/trigger/run.sh on commit bcec0e6), against 0.1 GHz and 5 %. flow/run.sh prints trig's shortest high and low times for a 45 to 55 % clock from the routed timing, 2.0148 and 2.1508 ns at the slow Liberty corner (flow bench run on commit 1e55c98), and fails when they fall under TRIG's minimum times.
      - results/trigger/results.txt; flow bench figures trig_high_min_ns_slow, trig_low_min_ns_slow, trig_high_min_ns_fast and trig_low_min_ns_fast
    * - 29
      - load was taken as a level and no input had a synchroniser. A load held high for more than nine periods (45 ns at 200 MHz) sent the byte again, and the testbench's load-held case expected that. A load edge near clk could set busy without sending the first bit.
