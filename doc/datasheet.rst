@@ -187,25 +187,25 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
      - TOSC width (ps)
      - Trim rules
    * - typ_1p20V_27C
-     - 0.55
+     - 0.60
      - 1
-     - 725
-     - missed, enable delays (peak 6.20 GHz)
+     - 715
+     - met (peak 6.25 GHz)
    * - slow_1p08V_85C
-     - 0.25
      - 0
-     - 937
-     - missed, enable delays and 133 mV (peak 5.79 GHz)
+     - 0
+     - 926
+     - missed, peak 5.83 GHz under 5.9 GHz
    * - slow_1p08V_m40C
-     - 0.20
      - 0
-     - 966
-     - missed, enable delays and 144 mV (peak 6.20 GHz)
+     - 0
+     - 951
+     - missed, peak 5.79 GHz under 5.9 GHz
    * - fast_1p32V_m40C
-     - 0.90
-     - 3
-     - 694
-     - met (peak 6.60 GHz)
+     - 0.80
+     - 2
+     - 573
+     - missed, peak 6.71 GHz over 6.6 GHz
 
 .. image:: peak_over_vctrl.png
    :alt: spectral peak over VCTRL at each code and corner, from the recorded trim searches
@@ -336,11 +336,11 @@ The idle node is held without a resistive divider. With TOSC low the footer is o
 Known limitations
 -----------------
 
-The following rows and design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit at every corner (CI run of commit fe36c0e).
+The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. @SPECMET
 
-* The core alone (signoff/core.toml) makes two DRV pulses at slow_1p08V_85C when its TOSC comes from a kit buffer, so core_spectral_peak has no value there. It peaks at 6.34, 6.88 and 6.59 GHz at the other three corners (core_pulse bench, same run).
-* The enable's set and clear delays lie half a stage delay inside their windows only at fast_1p32V_m40C. At the other corners the set delay reads 2.67 to 3.19 td against at most 2 td, and the clear delay 3.64 to 5.62 td against at most 3 td (pulse bench, same run), because the enable's gates each take about one stage delay. The plan's n2-gated buffer and stage-delay enable were tried twice, on the schematic and on a drawn core, and not kept.
-* DRV falls in 84 ps at slow_1p08V_85C and 77 ps at slow_1p08V_m40C, against a target of 50 ps, because stage two's low trip point ends the pulse rather than a gate on n2.
-* The ring runs for the whole of TOSC, and the TOSC codes stay at 533 to 1100 ps at typical. A ring that stops once EN clears was built and drawn, and drew more at typical than it saved, 1.156 mW against 1.050 mW, and longer codes raised that to 1.19 mW through the glitch's delay node (power bench on the drawn core at the typical row, outside CI; see the design failures document). TRIG's short minimum high time of 1.0 ns ends the ring early when the trigger is short, but a trigger held high runs the ring for the code's whole TOSC, and at slow_1p08V_m40C two bursts at TRIG's minimum times keep within the trigger bench's 0.1 GHz by only 0.001 GHz (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit c2a4cf5).
-* With each process corner's own trim row, the peak leaves the target of 5.7 to 6.8 GHz at several of the supply and temperature extremes, from 5.19 GHz at tt, 1.08 V and 85 C to 7.47 GHz at tt, 1.08 V and -40 C, and at slow transistors with best-case resistors and capacitors (1.08 V, -40 C) the burst peaks at 7.23 GHz (make crossings, results/crossings/).
-* Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans 6.20 to 6.84 GHz at typical, 5.27 to 5.80 GHz at slow_1p08V_85C, one point at slow_1p08V_m40C and 6.37 to 8.40 GHz at fast_1p32V_m40C (recorded trim searches), against the 5.6 to 6.9 GHz that the trim needs at every corner. Outside that range the peak folds back (see the plot under `Trim`_).
+* The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.83 GHz at slow_1p08V_85C and 5.79 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.68 to 6.82 GHz over the whole search (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
+* OSC's high phase at VCTRL 0 V is 132 ps at slow_1p08V_85C and 139 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
+* Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans only 6.03 to 6.45 GHz at typical with code 1 and 5.57 to 5.85, 5.64 to 5.79 and 6.68 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
+* With each process corner's own trim row the peak stays inside 5.7 to 6.8 GHz at most supply and temperature extremes, but at tt and ff, 1.08 V and -40 C the starved ring makes no usable pulse at its row's VCTRL, at ff, 1.08 V and 85 C DRV is 40.5 ps wide, and at ss, 1.32 V and -40 C ngspice found no operating point (make crossings, results/crossings/). A fixed VCTRL starves the header by VDD minus VCTRL, and a header gate that follows VDD at DC is the next step.
+* The ring runs for the whole of TOSC. @ENERGYLINE
+* @WAKEUPLINE

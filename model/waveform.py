@@ -63,6 +63,13 @@ def read(path, names):
     if table is None or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} is garbled: {first_bad_field(rows)}")
 
+    # ngspice can write the stop time more than once when a breakpoint falls on it; those repeats are dropped
+    repeats = 0
+    while repeats + 2 < len(table) and table[-repeats - 2, 0] == table[-1, 0]:
+        repeats += 1
+    if repeats:
+        table = table[:-repeats]
+
     time = table[:, 0]
     steps = np.diff(time)
     if np.any(steps <= 0):

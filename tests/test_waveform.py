@@ -123,3 +123,23 @@ def test_command_fails_on_a_missing_burst(tmp_path):
     result = run("measure_pulse.py", "--file", str(path))
     assert result.returncode != 0
     assert "missing burst" in result.stderr
+
+
+def test_repeats_of_the_stop_time_are_dropped(tmp_path):
+    path = small_file(tmp_path / "wave.txt")
+    lines = path.read_text().split("\n")
+    last = lines[-2]
+    path.write_text("\n".join(lines[:-1] + [last.replace(last.split()[1], "9.0"), last]) + "\n")
+    waveform = read(path, ["out"])
+    assert np.all(np.diff(waveform.time) > 0)
+    assert waveform.time.size == len(lines) - 2
+    assert waveform["out"][-1] == pytest.approx(float(last.split()[1]))
+
+
+def test_a_repeated_time_inside_the_record_fails(tmp_path):
+    path = small_file(tmp_path / "wave.txt")
+    lines = path.read_text().split("\n")
+    lines.insert(3, lines[2])
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="time does not increase at line 4"):
+        read(path, ["out"])
