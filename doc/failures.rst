@@ -316,9 +316,9 @@ With Rf at about 4 kohm, the stability bench read 1.7 dB of low-frequency loop g
 Planted faults in the new parts
 -------------------------------
 
-Three slips in the new parts were tried as planted faults, and none was kept. The enable's clear stack on OSC in place of n1, patched into the schematic alone, made the drawn core's layout and schematic disagree, so its extraction came without the schematic's net names and the pulse bench stopped on a missing vector (CI run of commit 2e0b6a4). The same slip in the schematic and the drawing together passes DRC and LVS and clears EN in OSC's third high phase, so DRV makes two pulses at typ_1p20V_27C and fast_1p32V_m40C (core_pulse bench on a copy), which the pulse measure refuses. signoff counts a row without a value as an error rather than a fail, so that fault is not caught by a row. Stages one and three entered with stage two's widths, in the schematic and the drawing, give one DRV pulse of 149 to 166 ps, which peaks at 9.30, 8.16 and 8.07 GHz at typical and the slow corners (pulse bench on the schematic core), but the drawn cell with those widths breaks rule M3.b, and one core_pulse run stopped on a timestep too small at the end of its transient. The row stays in the pending list.
+Three slips in the new parts were tried as planted faults, and none was kept. The enable's clear stack on OSC in place of n1, patched into the schematic alone, made the drawn core's layout and schematic disagree, so its extraction came without the schematic's net names and the pulse bench stopped on a missing vector (CI run of commit 9592e2d). The same slip in the schematic and the drawing together passes DRC and LVS and clears EN in OSC's third high phase, so DRV makes two pulses at typ_1p20V_27C and fast_1p32V_m40C (core_pulse bench on a copy), which the pulse measure refuses. signoff counts a row without a value as an error rather than a fail, so that fault is not caught by a row. Stages one and three entered with stage two's widths, in the schematic and the drawing, give one DRV pulse of 149 to 166 ps, which peaks at 9.30, 8.16 and 8.07 GHz at typical and the slow corners (pulse bench on the schematic core), but the drawn cell with those widths breaks rule M3.b, and one core_pulse run stopped on a timestep too small at the end of its transient. The row stays in the pending list.
 
 Repeated stop time in a record
 ------------------------------
 
-In one CI run the core_pulse bench at typ_1p20V_27C wrote its stop time of 8 ns three times, and the waveform reader refused the file as spliced (CI run of commit 2e0b6a4). ngspice repeats the last point when a step lands within rounding of the stop time. The reader now drops repeats of the stop time at the end of a record, and still refuses any time that does not increase inside it.
+In one CI run the core_pulse bench at typ_1p20V_27C wrote its stop time of 8 ns three times, and the waveform reader refused the file as spliced (CI run of commit 9592e2d). ngspice repeats the last point when a step lands within rounding of the stop time. The reader now drops repeats of the stop time at the end of a record, and still refuses any time that does not increase inside it.

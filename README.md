@@ -39,17 +39,17 @@ The figures below come from one run of `bash .ci/run` on a clean clone of this t
 
 Every row of the specification is met at every corner. The sequencer's testbench and reset test report no failed check and no unknown output, on the RTL and on the routed netlist, and the stock OpenROAD flow routes it with no routing or antenna violation and leaves 0.2478 ns of slack at the slow corner and 0.0755 ns at the fast one, both hold slack (flow bench run on commit 1e55c98). At 200 MHz with a clock of 45 to 55 % duty cycle, trig's shortest high and low times, 2.0148 ns and 2.1508 ns at the slow corner (same run), clear TRIG's minimum times of 1.0 ns and 2.0 ns. Over eight mismatch samples at typical, the spectral peak lies between 6.19 and 6.23 GHz, the -10 dB bandwidth between 4.56 and 4.63 GHz and the peak-to-peak output between 220 and 224 mV. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic. Its spectral peak reads 6.34, 6.88 and 6.59 GHz at typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_m40C, while at slow_1p08V_85C it makes two DRV pulses, so core_spectral_peak stays open there.
 
-The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run with the selective filter. Only the fast corner meets every trim rule; at the other corners no point has the enable's delays inside their windows, and the row is the best rejected point, which meets the specification's own limits:
+The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run on the skewed ring's drawn core. The typical corner and the fast 1.08 V 85 C crossing meet every trim rule. At the slow corners the ring runs unstarved at VCTRL 0 V and still peaks under the trim window of 5.9 to 6.6 GHz, and at the fast corner no VCTRL brings the peak under 6.6 GHz, so those rows are the best rejected points, each inside the specification's own limits:
 
 | Corner | VCTRL (V) | Code | TOSC width (ps) | Peak in the search (GHz) | Trim rules |
 |---|---|---|---|---|---|
-| typ_1p20V_27C | 0.55 | 1 | 725 | 6.20 | missed, enable delays |
-| slow_1p08V_85C | 0.25 | 0 | 937 | 5.79 | missed, enable delays and 133 mV under 150 mV |
-| slow_1p08V_m40C | 0.20 | 0 | 966 | 6.20 | missed, enable delays and 144 mV under 150 mV |
-| fast_1p32V_m40C | 0.90 | 3 | 694 | 6.60 | met |
-| fast_1p08V_85C (crossing, outside CI) | 0.65 | 2 | 866 | 6.16 | missed, enable delays (search in results/crossings/trim/) |
+| typ_1p20V_27C | 0.60 | 1 | 715 | 6.25 | met |
+| slow_1p08V_85C | 0.00 | 0 | 926 | 5.83 | missed, peak under 5.9 GHz |
+| slow_1p08V_m40C | 0.00 | 0 | 951 | 5.79 | missed, peak under 5.9 GHz |
+| fast_1p32V_m40C | 0.80 | 2 | 573 | 6.71 | missed, peak over 6.6 GHz |
+| fast_1p08V_85C (crossing, outside CI) | 0.65 | 2 | 862 | 6.52 | met (search in results/crossings/trim/) |
 
-The pulse bench prints the enable's set delay after OSC's first fall and its clear delay after n2's second rise in ring stage delays: 2.67 and 3.64 td at typ_1p20V_27C, 3.19 and 5.01 td at slow_1p08V_85C, 3.17 and 5.62 td at slow_1p08V_m40C and 1.57 and 2.50 td at fast_1p32V_m40C (same run), against windows of 0 to 2 td and 1 to 3 td once half a stage delay is kept on each side. The ring's stage delay with VCTRL at 0 V is 46.5 ps at slow_1p08V_85C and 47.5 ps at slow_1p08V_m40C on the drawn core (trim searches). Design targets and parts that are not met or not built are listed in signoff/pending with their best figure and cause, and the design failures document gives what was tried for each.
+@MARGINS
 
 ## Use
 
