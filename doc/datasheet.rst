@@ -45,11 +45,11 @@ Block diagram
 Operation
 ---------
 
-With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, @TOSCRANGE over the four codes at typical (bank bench, @RUN). Stage two's footer closes and n2 falls, while OSC stays at VDD because stages one and three have no footer yet. Two inverters later n1 is released and the footer of stages one and three closes, so the ring runs from one fixed starting state. The stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period, and its low phase, made of the three slow edges, about two thirds. VCTRL starves the pull-ups and lengthens both. EN rises one gate after OSC's first fall, inside OSC's first low phase, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises, and OSC's next fall returns s1 high and DRV falls, so DRV follows OSC's second high phase. That high phase arms the enable, which clears EN one gate after n1's next rise, inside OSC's second low phase. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. The ring runs until TOSC falls, and then every node returns to its idle level.
+With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 523 to 1090 ps over the four codes at typical (bank bench, CI run of commit 4e47533). Stage two's footer closes and n2 falls, while OSC stays at VDD because stages one and three have no footer yet. Two inverters later n1 is released and the footer of stages one and three closes, so the ring runs from one fixed starting state. The stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period, and its low phase, made of the three slow edges, about two thirds. VCTRL starves the pull-ups and lengthens both. EN rises one gate after OSC's first fall, inside OSC's first low phase, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises, and OSC's next fall returns s1 high and DRV falls, so DRV follows OSC's second high phase. That high phase arms the enable, which clears EN one gate after n1's next rise, inside OSC's second low phase. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. The ring runs until TOSC falls, and then every node returns to its idle level.
 
 .. include:: burst_figures.rst
 
-OSC's phases are taken at mid-supply. The high phase is the one that DRV follows, and the low phase the shorter of the two that hold EN's edges. The set and clear margins are the distances of EN's rise and fall from the nearer end of the low phase that holds each, negative outside it. The TOSC margin is the time from EN's fall to TOSC's fall, and OSC before release is OSC's lowest level from TOSC's rise to n1's first fall. @DRVSUMMARY
+OSC's phases are taken at mid-supply. The high phase is the one that DRV follows, and the low phase the shorter of the two that hold EN's edges. The set and clear margins are the distances of EN's rise and fall from the nearer end of the low phase that holds each, negative outside it. The TOSC margin is the time from EN's fall to TOSC's fall, and OSC before release is OSC's lowest level from TOSC's rise to n1's first fall. At the trim rows DRV is 82, 97, 103 and 56 ps wide at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with edges of 43 ps or less, EN's margins are 42 ps or more, and the selective filter holds the peak between 5.79 and 6.71 GHz (pulse bench, CI run of commit 4e47533). A code whose TOSC ends before EN's clear plus one stage delay cuts the ring short. The bank bench counts DRV's pulses and TOSC's margin over EN's clear at every code after idle (second table above): codes 1 to 3 clear that bound at typ_1p20V_27C, every code at the two slow corners and codes 2 and 3 at fast_1p32V_m40C, where code 0 makes two DRV pulses and code 1 ends TOSC 49 ps before EN clears (same run).
 
 The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its response peak, so the burst peaks between the two. The filter is selective, so the peak follows the filter more than the pulse: a broad Butterworth section at 6.5 GHz moved the peak by about -30 MHz per ps of pulse width (a hand estimate for trapezoids) and passed each corner's edge rate into it. VCTRL still tunes the peak through the pulse width.
 
@@ -176,7 +176,7 @@ Every figure below was simulated with VDD fed through a bond wire of 1 nH and 0.
 Trim
 ----
 
-Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a set or clear margin under 30 ps there or at either VCTRL neighbour, a DRV width outside 50 to 110 ps, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose TOSC outlasts EN's clear by a stage delay, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run on the skewed ring's drawn core (@TRIMRUN).
+Each corner has one VCTRL and one bank code, found by the trim search (`make trim`) outside CI. The search sweeps VCTRL in 50 mV steps over the four codes at the corner and rejects every point with other than one DRV pulse, a TOSC margin under one stage delay, a set or clear margin under 30 ps there or at either VCTRL neighbour, a DRV width outside 50 to 110 ps, a spectral peak outside 5.9 to 6.6 GHz, a -10 dB bandwidth under 4 GHz, a peak-to-peak under 150 mV or a line-formula PSD above -43.3 dBm/MHz. It takes the point nearest 6.25 GHz, with the smallest code among peaks within 50 MHz. Where no point passes, the row is the best rejected point: one inside the specification's own limits, then one whose TOSC outlasts EN's clear by a stage delay, then one with the fewest reasons to reject it, chosen the same way. The rows are in benches/trim.spice, written by model/trim_table.py from the records under results/trim/. Mismatch samples use the typical row. Every search was run on the skewed ring's drawn core (trim searches in results/trim, recorded with their commands).
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
 Electrical characteristics
 --------------------------
 
-The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit fe36c0e, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
+The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 4e47533, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
 
 .. include:: characteristics.rst
 
@@ -279,7 +279,7 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow of the ihp-sg13g
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length. Each device is folded into rows of at most 20 fingers. The split footer lies under the stages, the header in two rows above them with its gate cap over it, and the two Rosc resistors stand side by side past stage three. The enable and the buffer sit at the ring's OSC end, and DRV leaves at the right edge. The core measures 59.6 um by 37.7 um (@AREA um2). It is DRC clean and matches its schematic in the @RUN, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length. Each device is folded into rows of at most 20 fingers. The split footer lies under the stages, the header in two rows above them with its gate cap over it, and the two Rosc resistors stand side by side past stage three. The enable and the buffer sit at the ring's OSC end, and DRV leaves at the right edge. The core measures 59.6 um by 37.7 um (2246 um2). It is DRC clean and matches its schematic in the CI run of commit 4e47533, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -336,11 +336,12 @@ The idle node is held without a resistive divider. With TOSC low the footer is o
 Known limitations
 -----------------
 
-The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. @SPECMET
+The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner (CI run of commit 4e47533).
 
 * The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.83 GHz at slow_1p08V_85C and 5.79 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.68 to 6.82 GHz over the whole search (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
 * OSC's high phase at VCTRL 0 V is 132 ps at slow_1p08V_85C and 139 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
 * Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans only 6.03 to 6.45 GHz at typical with code 1 and 5.57 to 5.85, 5.64 to 5.79 and 6.68 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
 * With each process corner's own trim row the peak stays inside 5.7 to 6.8 GHz at most supply and temperature extremes, but at tt and ff, 1.08 V and -40 C the starved ring makes no usable pulse at its row's VCTRL, at ff, 1.08 V and 85 C DRV is 40.5 ps wide, and at ss, 1.32 V and -40 C ngspice found no operating point (make crossings, results/crossings/). A fixed VCTRL starves the header by VDD minus VCTRL, and a header gate that follows VDD at DC is the next step.
-* The ring runs for the whole of TOSC. @ENERGYLINE
-* @WAKEUPLINE
+* The ring runs for the whole of TOSC, and the typical corner draws 0.950 mW at 100 MHz, inside the 1.2 mW row but over the design target of 0.9 mW (power bench, same run).
+* In two of the eight mismatch samples at typical, TOSC falls 47.0 and 47.2 ps after EN clears, just under one stage delay of 48.4 and 48.7 ps, with the burst complete (pulse bench, same run).
+* No planted fault covers the skewed ring or the new enable yet. The slips tried are listed in the design failures document.

@@ -18,26 +18,26 @@ A trigger input stage squares TRIG, and the glitch generator turns each rising e
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit fe36c0e), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
+The figures below come from one run of `bash .ci/run` on a clean clone of this tree (CI run of commit 4e47533), which runs `signoff run` on each configuration in signoff/. Each column is a corner with its own trim row. Every transistor row is simulated on the whole circuit with the core taken from its drawn and extracted layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the buffer stability row, whose bench holds the buffer schematic alone. signoff's values table labels these figures 'schematic', but the netlists of the runs hold the extracted core. The model rows come from the pulse model, whose parameters are block runs on the extracted core at the same corner. The datasheet (doc/datasheet.rst) gives every row with its limit.
 
 | Row | typ_1p20V_27C | slow_1p08V_85C | slow_1p08V_m40C | fast_1p32V_m40C |
 |---|---|---|---|---|
-| Spectral peak (GHz) | 6.20 | 5.79 | 6.20 | 6.60 |
-| -10 dB bandwidth (GHz) | 4.57 | 5.24 | 5.02 | 4.68 |
-| Peak-to-peak into 50 ohm (mV) | 221 | 133 | 144 | 264 |
-| Burst duration (ns) | 0.419 | 0.372 | 0.340 | 0.402 |
-| Average power at 100 MHz (mW) | 1.05 |  |  |  |
-| Idle current at 85 C (uA) |  |  |  | 1.90 |
-| First pulse after 2 us idle, amplitude error (%) | 0.86 | 0.42 | 0.069 | 1.9 |
-| First pulse after 2 us idle, crossing error (ps) | 2.90 | 1.47 | 2.29 | 14.2 |
-| Smallest rise of TOSC width over the codes (ps) | 185 | 304 | 285 | 120 |
-| Buffer stage-one phase margin (deg) | 107 | 101 | 90.3 | 112 |
+| Spectral peak (GHz) | 6.25 | 5.83 | 5.79 | 6.71 |
+| -10 dB bandwidth (GHz) | 5.32 | 4.63 | 4.42 | 7.54 |
+| Peak-to-peak into 50 ohm (mV) | 296 | 207 | 216 | 432 |
+| Burst duration (ns) | 0.417 | 0.446 | 0.452 | 0.369 |
+| Average power at 100 MHz (mW) | 0.95 |  |  |  |
+| Idle current at 85 C (uA) |  |  |  | 1.81 |
+| First pulse after 2 us idle, amplitude error (%) | 0.96 | 0.007 | 0.018 | 0.47 |
+| First pulse after 2 us idle, crossing error (ps) | 4.7 | 0.171 | 0.195 | 5.85 |
+| Smallest rise of TOSC width over the codes (ps) | 183 | 304 | 285 | 120 |
+| Buffer stage-one phase margin (deg) | 105 | 108 | 111 | 123 |
 | Bit errors of the byte 10110010 at 100 MHz | 0 | 0 | 0 | 0 |
-| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -46.7 | -51.0 | -51.4 | -45.2 |
-| Model peak-to-peak against the circuit's (%, model) | 0.82 | 2.4 | 0.63 | 0.49 |
-| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -92.5 | -92.8 | -92.8 | -94.1 |
+| PSD of a PRBS-15 train at 100 MHz, 3.1 to 10.6 GHz (dBm/MHz, model) | -44.3 | -46.4 | -46.1 | -43.8 |
+| Model peak-to-peak against the circuit's (%, model) | 0.39 | 0.44 | 0.45 | 0.0014 |
+| PSD, 0.96 to 1.61 GHz, bond wire on OUT (dBm/MHz, model, stretch row) | -93.6 | -91.7 | -91.3 | -97.8 |
 
-Every row of the specification is met at every corner. The sequencer's testbench and reset test report no failed check and no unknown output, on the RTL and on the routed netlist, and the stock OpenROAD flow routes it with no routing or antenna violation and leaves 0.2478 ns of slack at the slow corner and 0.0755 ns at the fast one, both hold slack (flow bench run on commit 1e55c98). At 200 MHz with a clock of 45 to 55 % duty cycle, trig's shortest high and low times, 2.0148 ns and 2.1508 ns at the slow corner (same run), clear TRIG's minimum times of 1.0 ns and 2.0 ns. Over eight mismatch samples at typical, the spectral peak lies between 6.19 and 6.23 GHz, the -10 dB bandwidth between 4.56 and 4.63 GHz and the peak-to-peak output between 220 and 224 mV. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic. Its spectral peak reads 6.34, 6.88 and 6.59 GHz at typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_m40C, while at slow_1p08V_85C it makes two DRV pulses, so core_spectral_peak stays open there.
+Every row of the specification is met at every corner. The sequencer's testbench and reset test report no failed check and no unknown output, on the RTL and on the routed netlist, and the stock OpenROAD flow routes it with no routing or antenna violation and leaves 0.2478 ns of slack at the slow corner and 0.0755 ns at the fast one, both hold slack (same run). At 200 MHz with a clock of 45 to 55 % duty cycle, trig's shortest high and low times, 2.0148 ns and 2.1508 ns at the slow corner (flow bench run on commit 1e55c98, and printed again in the same CI run), clear TRIG's minimum times of 1.0 ns and 2.0 ns. Over eight mismatch samples at typical, the spectral peak lies between 6.24 and 6.26 GHz, the -10 dB bandwidth between 5.26 and 5.41 GHz and the peak-to-peak output between 292 and 301 mV. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 6.24, 5.82, 5.78 and 6.70 GHz, with EN's set and clear margins of 41 ps or more at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C.
 
 The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run on the skewed ring's drawn core. The typical corner and the fast 1.08 V 85 C crossing meet every trim rule. At the slow corners the ring runs unstarved at VCTRL 0 V and still peaks under the trim window of 5.9 to 6.6 GHz, and at the fast corner no VCTRL brings the peak under 6.6 GHz, so those rows are the best rejected points, each inside the specification's own limits:
 
@@ -49,7 +49,7 @@ The trim rows are in benches/trim.spice, written from the searches under results
 | fast_1p32V_m40C | 0.80 | 2 | 573 | 6.71 | missed, peak over 6.6 GHz |
 | fast_1p08V_85C (crossing, outside CI) | 0.65 | 2 | 862 | 6.52 | met (search in results/crossings/trim/) |
 
-@MARGINS
+The pulse bench prints OSC's high phase and the shorter of its first two low phases, and EN's set and clear margins, the distance of each edge from the nearer end of the low phase that holds it. At the trim rows they read 113 and 178 ps with margins of 60 and 66 ps at typ_1p20V_27C, 132 and 206 ps with 90 and 76 ps at slow_1p08V_85C, 139 and 208 ps with 86 and 76 ps at slow_1p08V_m40C and 85 and 150 ps with 42 and 55 ps at fast_1p32V_m40C, against the 30 ps that the trim asks, and 60 ps or more over the eight mismatch samples (CI run of commit 4e47533). DRV is 56 to 103 ps wide at its half swing over the four rows, with 10 to 90 % edges of 43 ps or less.
 
 ## Use
 
@@ -82,7 +82,7 @@ The sequencer ook_sequencer has the ports clk, rst_n (low-active, asserted at on
 
 ## Layout
 
-layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length, and the two Rosc resistors stand alike side by side. The enable and the buffer sit at the ring's OSC end. The core is 59.6 um by 37.7 um (@AREA um2 in the @RUN), inside the 60 um by 40 um target. Its extraction (capacitance only) carries @WIRING fF of wiring in the same run, of which @LOOPCAP fF sit on OSC, n1 and n2. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
+layout/core.py draws the core (ring, enable and buffer) with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length, and the two Rosc resistors stand alike side by side. The enable and the buffer sit at the ring's OSC end. The core is 59.6 um by 37.7 um (2246 um2 in the CI run of commit 4e47533), inside the 60 um by 40 um target. Its extraction (capacitance only) carries 505 fF of wiring in the same run, of which 62 to 79 fF sit on each of OSC, n1 and n2. Every row of signoff/pigeon_chirp.toml simulates the extracted core inside the whole circuit, and signoff/core.toml judges DRC, LVS and the core alone.
 
 ![core layout](doc/core_layout.png)
 
