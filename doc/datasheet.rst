@@ -296,7 +296,7 @@ Changes from the 0.18 um design
      - Reason
    * - Idle node
      - A divider of Rb and transistor channels holds the ring at 1.6 V
-     - M5 holds n1 at VDD and the Rosc resistors carry that level to n2 and OSC, with the footer open
+     - M5 holds n1 at VDD and the Rosc resistors carry that level to n2 and OSC, with both footers open
      - Only leakage may flow between bursts, and a divider draws static current
    * - Buffer
      - Rf always connected, stage one always biased
@@ -331,7 +331,7 @@ Changes from the 0.18 um design
      - Selective again, C1 about 0.20 pF, L 1.95 nH, C2 about 0.15 pF, behind about 35 ohm of rppd
      - A broad Butterworth response let each corner's pulse shape move the peak from 5.26 to 7.29 GHz, and the termination keeps the fast corner's line PSD down
 
-The idle node is held without a resistive divider. With TOSC low the footer is open, so no stage has a path to VSS. The PMOS M5 holds n1 at VDD, the Rosc resistors carry that level to n2 and OSC, and two small PMOS devices return n2 and OSC to VDD as soon as TOSC falls. M6f keeps VR at VDD at any VCTRL. EN is low, so stage one's footer is open and its pull-up holds s1 at VDD, both ends of Rf sit at VDD and no current flows in it, and stage two holds DRV at VSS. The bank capacitors follow the delay node to VDD in every cycle. Every burst therefore starts from one state, and the idle supply current is leakage alone.
+The idle node is held without a resistive divider. With TOSC low both footers are open, so no stage has a path to VSS. The PMOS M5 holds n1 at VDD, the Rosc resistors carry that level to n2 and OSC, and two small PMOS devices return n2 and OSC to VDD as soon as TOSC falls. M6f keeps VR at VDD at any VCTRL. EN is low, so stage one's footer is open and its pull-up holds s1 at VDD, both ends of Rf sit at VDD and no current flows in it, and stage two holds DRV at VSS. The bank capacitors follow the delay node to VDD in every cycle. Every burst therefore starts from one state, and the idle supply current is leakage alone.
 
 Known limitations
 -----------------
