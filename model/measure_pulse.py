@@ -26,14 +26,14 @@ def burst_start(time, trig, supply):
     return trigger_edges(time, trig, supply)[0]
 
 
-def pulse_figures(waveform, start):
+def pulse_figures(waveform, start, presence=presence_vpp):
     time, out = waveform.time, waveform["out"]
     inside = time >= start
     window_time, window_out = time[inside], out[inside]
     vpp = window_out.max() - window_out.min()
-    if vpp < presence_vpp:
+    if vpp < presence:
         raise MeasureError(f"missing burst: out swings {vpp * 1e3:.1f} mV after the trig edge, "
-                           f"under {presence_vpp * 1e3:.0f} mV")
+                           f"under {presence * 1e3:.0f} mV")
 
     # the record must run on for one burst length after the burst, to refuse a record cut inside it
     first, last = excursion_span(window_time, window_out)
