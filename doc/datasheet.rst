@@ -70,7 +70,7 @@ Ports
      - Bank code (D2 is the MSB), sets the TOSC width
    * - vctrl
      - input
-     - Ring tuning voltage, from 0 V (fastest) to VDD
+     - Ring tuning voltage, from 0 V (fastest) to VDD. The burst fails above half of VDD at the slow corners (see `Known limitations`_)
    * - out
      - output
      - Burst into 50 ohm, AC coupled through the filter
@@ -136,7 +136,7 @@ Operating conditions
    * - Trigger rate
      - up to 200 MHz
    * - VCTRL
-     - 0 V to VDD, from a source of 10 kohm or less
+     - 0 V to VDD, from a source of 10 kohm or less. The burst fails above half of VDD at the slow corners
    * - D1, D2
      - static levels, from a source of 1 kohm or less
    * - Load
@@ -338,6 +338,7 @@ Known limitations
 
 The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner (CI run of commit 4e47533).
 
+* The burst fails over the upper half of VCTRL's range. At slow_1p08V_85C it is 144 mV peak-to-peak with VCTRL at 0.54 V and code 0, but 3.7 mV at 1.08 V with code 0 and 68 mV, 1.01 ns long, with code 3 (range bench, signoff sim at that corner on commit fc03225). As VCTRL nears VDD only the small fixed header M6f feeds VR, and the ring is too slow to finish its sequence inside TOSC.
 * The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.83 GHz at slow_1p08V_85C and 5.79 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.68 to 6.82 GHz over the whole search (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
 * OSC's high phase at VCTRL 0 V is 132 ps at slow_1p08V_85C and 139 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
 * Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans only 6.03 to 6.45 GHz at typical with code 1 and 5.57 to 5.85, 5.64 to 5.79 and 6.68 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
