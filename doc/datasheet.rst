@@ -30,7 +30,7 @@ Block diagram
    * - glitch
      - Turns each rising TRIG edge into the enabling pulse TOSC. Its delay node carries a fixed 200 fF cap_cmim and two switched ones (C and 2C) behind transmission gates, so D2 D1 set the TOSC width
    * - ring
-     - Three skewed stages on a virtual supply VR. Stages one and three (ring_stage_fall, 72 um NMOS and 72 um PMOS) pull down strongly and stage two (ring_stage_rise, 32 um and 144 um) pulls up strongly, so OSC's high phase is made of the three fast edges. rppd Rosc lie across stages two and three. Stage two's footer closes with TOSC, and that of stages one and three with the release of n1, which a PMOS holds at VDD until then. A header M6 tuned by VCTRL lies beside a small fixed header M6f
+     - Three skewed stages on a virtual supply VR. Stages one and three (ring_stage_fall, 72 um NMOS and 72 um PMOS) pull down strongly and stage two (ring_stage_rise, 32 um and 144 um) pulls up strongly, so OSC's high phase is made of the three fast edges. rppd Rosc lie across stages two and three. Stage two's footer closes with TOSC, and that of stages one and three with the release of n1, which a PMOS holds at VDD until then. A header M6 of 184 um tuned by VCTRL lies beside a fixed header M6f of 96 um, which alone feeds VR at VCTRL = VDD and keeps the ring fast enough there to finish its burst inside TOSC
    * - enable
      - Sets EN one gate after OSC's first fall through a PMOS stack on OSC, and clears it one gate after n1's rise that follows OSC's second fall through an NMOS stack, once OSC's second high phase has armed it. Holds EN low while TOSC is low
    * - buffer
@@ -70,7 +70,7 @@ Ports
      - Bank code (D2 is the MSB), sets the TOSC width
    * - vctrl
      - input
-     - Ring tuning voltage, from 0 V (fastest) to VDD. The burst fails above half of VDD at the slow corners (see `Known limitations`_)
+     - Ring tuning voltage, from 0 V (fastest) to VDD
    * - out
      - output
      - Burst into 50 ohm, AC coupled through the filter
@@ -136,7 +136,7 @@ Operating conditions
    * - Trigger rate
      - up to 200 MHz
    * - VCTRL
-     - 0 V to VDD, from a source of 10 kohm or less. The burst fails above half of VDD at the slow corners
+     - 0 V to VDD, from a source of 10 kohm or less
    * - D1, D2
      - static levels, from a source of 1 kohm or less
    * - Load
@@ -316,8 +316,8 @@ Changes from the 0.18 um design
      - A -10 dB band of 3 GHz or more around 5.5 to 7 GHz needs one pulse of 80 to 120 ps
    * - Tuning header
      - M6 alone, gate at VCTRL
-     - M6 tuned, M6f fixed, gate filtered to VDD through an rppd and a cap_cmim
-     - VR stays defined over VCTRL from 0 V to VDD, and supply ripple leaves M6's gate-source voltage unchanged
+     - M6 tuned and M6f fixed, about two to one, gate filtered to VDD through an rppd and a cap_cmim
+     - With M6 off at VCTRL = VDD, M6f alone must run the ring fast enough to finish the burst inside TOSC, and supply ripple leaves M6's gate-source voltage unchanged
    * - Ring stages
      - Rosc needed to reach the ring frequency with minimum devices
      - Skewed stages, so that OSC's high phase is about a third of the period, with Rosc setting the tuning range
@@ -338,7 +338,6 @@ Known limitations
 
 The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner (CI run of commit 4e47533).
 
-* The burst fails over the upper half of VCTRL's range. At slow_1p08V_85C it is 144 mV peak-to-peak with VCTRL at 0.54 V and code 0, but 3.7 mV at 1.08 V with code 0 and 68 mV, 1.01 ns long, with code 3 (range bench, signoff sim at that corner on commit fc03225). As VCTRL nears VDD only the small fixed header M6f feeds VR, and the ring is too slow to finish its sequence inside TOSC.
 * The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.83 GHz at slow_1p08V_85C and 5.79 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.68 to 6.82 GHz over the whole search (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
 * OSC's high phase at VCTRL 0 V is 132 ps at slow_1p08V_85C and 139 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
 * Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans only 6.03 to 6.45 GHz at typical with code 1 and 5.57 to 5.85, 5.64 to 5.79 and 6.68 to 6.82 GHz at the slow and fast corners over the codes (results/trim).

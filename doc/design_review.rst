@@ -232,3 +232,8 @@ The plan was reviewed before design by reviewers who had only the specification 
      - low
      - The plan states the landed CI's wall time.
      - .ci/run on a clean clone
+   * - 42
+     - With VCTRL near VDD only a 6 um M6f fed VR, so the ring outlasted TOSC and the burst failed.
+     - high
+     - M6f is 96 um beside a 184 um M6.
+     - range rows at four corners

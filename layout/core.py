@@ -40,6 +40,7 @@ X_VG = (1.2, 8.28)
 X_IN = 2.4
 X_OUT = 4.74
 X_PASS = (3.5, 5.9, 7.0)
+CAP_X = 20.0        # header gate cap over m6, its gate stack between stage three's vr risers
 
 
 RING = {
@@ -58,8 +59,8 @@ RING = {
     'xd1p': (8, 4),
     'xd2n': (16, 8),
     'xd2p': (32, 16),
-    'xm6': (288, 144),
-    'xm6f': (6, 3),
+    'xm6': (184, 92),
+    'xm6f': (96, 48),
     'xrg': (0.5, 2),
     'xcg': (8, 8),
 }
@@ -462,18 +463,19 @@ def ring(sheet, wiring, rows, rails):
                 rail_edge)[0]
            for key, rail_edge in (('f1', rails['vss']), ('f2', rails['vss'] + RAIL))]
 
-    # header: m6 in the two upper rows, the gate bars facing
+    # header: m6f and then m6 in the two upper rows, the gate bars facing
     h1, h2, h3 = rows['h1'], rows['h2'], rows['h3']
-    half = RING['xm6'][1] // 2
-    m6 = [fill(sheet, 'pmos', row, LEFT, [(part(RING['xm6'], half), ('vgate', 'vr', 'vdd'), False)], rail_edge)[0]
-          for row, rail_edge in ((h1, rails['vdd_top']), (h2, rails['vdd_mid'] + RAIL))]
-    header_right = m6[0].x1
-    sheet.box('m1', m6[0].bar[0], h2.top + 0.25, m6[0].bar[1], h1.base - 0.25, 'vgate')
+    header = [(part(RING['xm6f'], RING['xm6f'][1] // 2), ('vss', 'vr', 'vdd'), False),
+              (part(RING['xm6'], RING['xm6'][1] // 2), ('vgate', 'vr', 'vdd'), False)]
+    heads = [fill(sheet, 'pmos', row, LEFT, header, rail_edge)
+             for row, rail_edge in ((h1, rails['vdd_top']), (h2, rails['vdd_mid'] + RAIL))]
+    header_right = heads[0][-1].x1
+    for k, net in enumerate(('vss', 'vgate')):
+        sheet.box('m1', heads[0][k].bar[0], h2.top + 0.25, heads[0][k].bar[1], h1.base - 0.25, net)
 
     # third header row: device, stage, offset, gate and drain lanes from that stage's edge
     third = (('xm9', ('tosc', 'osc', 'vdd'), 0, 1.0, 1.7, X_PASS[0]),
              ('xm5', ('tosc_late', 'n1', 'vdd'), 0, 5.06, X_PASS[2], X_PASS[1]),
-             ('xm6f', ('vss', 'vr', 'vdd'), 0, 8.1, None, X_VR[1]),
              ('xd1p', ('tosc', 'tosc_b', 'vdd'), 1, 0.45, 1.52, 2.22),
              ('xm8', ('tosc', 'n2', 'vdd'), 1, 3.5, 4.42, X_PASS[1]),
              ('xm7', ('tosc', 'vg2', 'vdd'), 1, 7.62, 7.32, X_VG[1]),
@@ -493,7 +495,8 @@ def ring(sheet, wiring, rows, rails):
         for lane in X_VR:
             taps = [dev.drain_at(x + lane) for dev in placed.values()
                     if dev.drain_net == 'vr' and dev.strap[0] < x + lane < dev.strap[1]]
-            wiring.riser('vr', x + lane, taps + [dev.drain_at(x + lane) for dev in m6], ends=(top,))
+            heads_over = [dev for row in heads for dev in row if dev.x0 < x + lane < dev.x1]
+            wiring.riser('vr', x + lane, taps + [dev.drain_at(x + lane) for dev in heads_over], ends=(top,))
     for k in (0, 2):
         wiring.join('vg13', origins[k] + X_VG[1])
 
@@ -511,11 +514,13 @@ def ring(sheet, wiring, rows, rails):
         elif drain != 'vr':
             wiring.riser(drain, x, [dev.drain_at(x)], [drain + '_high'])
 
-    # m6f's gate down to the vss rail between stages one and two
+    # m6f's gates down to the vss rail between stages one and two
     lane = origins[1] - STAGE_GAP / 2
-    sheet.square('via1', lane, rails['vss'] + RAIL / 2, VIA)
-    sheet.square('m2', lane, rails['vss'] + RAIL / 2, PAD, 'vss')
-    wiring.riser('vss', lane, [placed['xm6f'].gate_at(lane), rails['vss'] + RAIL / 2])
+    gate_y = (h2.top + h1.base) / 2
+    for tap in (rails['vss'] + RAIL / 2, gate_y):
+        sheet.square('via1', lane, tap, VIA)
+        sheet.square('m2', lane, tap, PAD, 'vss')
+    wiring.riser('vss', lane, [rails['vss'] + RAIL / 2, gate_y])
 
     # tosc, the release and its complement between the footer and header tracks
     wiring.riser('tosc', LEFT / 2, tracks=['tosc_low', 'tosc_high'])
@@ -526,15 +531,14 @@ def ring(sheet, wiring, rows, rails):
     lane = d2n[0].strap_strips[-1] - 0.1
     wiring.riser('tosc_late', lane, [dev.drain_at(lane) for dev in d2n], ['tosc_late_low'])
 
-    # gate cap over the header, top plate to vdd through a TopMetal1 tab and an M5 island
-    cap_x, cap_y = 1.5, rails['vdd_top'] - 11.4
+    # gate cap over m6, top plate to vdd through a TopMetal1 tab and an M5 island
+    cap_x, cap_y = CAP_X, rails['vdd_top'] - 11.4
     sheet.pcell('cmim', {'w': f"{RING['xcg'][0]:g}u", 'l': f"{RING['xcg'][1]:g}u"}, cap_x, cap_y)
     tab_x = cap_x + 6.5
     sheet.box('tm1', tab_x - 0.82, cap_y + 7.78, tab_x + 0.82, rails['vdd_top'] + 0.8)
     sheet.box('m5', tab_x - 0.8, cap_y + 9.0, tab_x + 0.8, rails['vdd_top'] + 0.8, 'vdd')
     sheet.square('topvia1', tab_x, cap_y + 10.5, 0.42)
     sheet.stack(tab_x, rails['vdd_top'] + RAIL / 2, 1, 5, 'vdd')
-    gate_y = (h2.top + h1.base) / 2
     sheet.stack(cap_x + 3.5, gate_y, 1, 4, 'vgate')
     sheet.square('via4', cap_x + 3.5, gate_y, VIA)
 

@@ -12,8 +12,8 @@ xstage in out vr vg vdd vss ring_stage wn=32u ngn=16 wp=144u ngp=72 ; strong ris
 .ends ring_stage_rise
 
 .subckt ring_header vctrl vr vdd vss
-xm6 vr vgate vdd vdd sg13_lv_pmos w=288u l=0.13u ng=144  ; three stages' pmos, little drop at vctrl = 0
-xm6f vr vss vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3       ; keeps vr defined at vctrl = vdd, small so the fast corner can still be slowed
+xm6 vr vgate vdd vdd sg13_lv_pmos w=184u l=0.13u ng=92   ; with m6f, three stages' pmos, little drop at vctrl = 0
+xm6f vr vss vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48     ; feeds vr alone at vctrl = vdd, wide enough that the ring still finishes its burst inside tosc there
 xrg vctrl vgate vss rppd w=0.5u l=2u b=0                 ; about 1 kohm, low so the gate recharges between bursts from vctrl's own source
 xcg vdd vgate cap_cmim w=8u l=8u                         ; about 100 fF, holds vgs against supply ripple
 .ends ring_header

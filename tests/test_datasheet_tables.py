@@ -61,3 +61,22 @@ def test_bank_codes_keep_their_order_and_a_missing_margin_is_not_measured():
                                           "bank")
     typical = [line.removeprefix("     - ") for line in "\n".join(lines).split("   * - ")[2].splitlines()[1:]]
     assert typical == ["1", "-25.5", "1", "96.2", "2", "not measured", "1", "340"]
+
+
+def project_cells(name):
+    corners, _ = datasheet_tables.limits(root / "signoff" / "pigeon_chirp.limits.toml")
+    rows = datasheet_tables.project_rows(root / "signoff" / "pigeon_chirp.toml", corners)
+    spec = [spec for spec in rows if spec["name"] == name]
+    lines = datasheet_tables.table(corners, spec, datasheet_tables.values(cases / "values.csv"), "rows")
+    return [line.removeprefix("     - ") for line in lines[-1 - len(corners):-1]]
+
+
+def test_a_row_over_points_gives_its_range_and_flags_a_missing_point():
+    assert project_cells("range_amplitude") == ["96.4 to 372 (4 points) unmet", "179 to 186 (3 of 4 points, too few)",
+                                                 "not measured", "not measured"]
+
+
+@pytest.mark.parametrize("at, count", [({}, 1), ({"vctrl_share": [0.5, 1.0], "range_code": [0, 3]}, 4),
+                                       ({"vctrl_share": [0.5, 1.0], "temp": 85}, 2)])
+def test_points_of_an_at_table(at, count):
+    assert datasheet_tables.points({"at": at}) == count
