@@ -4,9 +4,9 @@ pigeon-chirp single burst into 50 ohm
 .include harness.inc
 
 .param vdd = 1.2
-vtrig trig_drive 0 pulse(0 {vdd} 3n 100p 100p 2.4n 100n)
+vtrig trig_drive 0 pulse(0 {vdd} 1n 100p 100p 2.4n 100n)
 
-.tran 2p 8n
+.tran 2p 6n
 .save v(out) v(trig) v(xdut.drv) v(vdd) v(xdut.tosc) v(xdut.xcore.osc) v(xdut.xcore.en)
 + v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.xbuffer_s1)
 
