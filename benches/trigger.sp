@@ -10,7 +10,7 @@ pigeon-chirp burst against the trigger's edge rate and its minimum high and low 
 
 * minimum trigger high and low times at the pin, recorded in results/trigger/results.txt
 * tosc falls with trig, so a short high time ends the ring early: at 1.0 ns tosc still outlasts en's clear by
-* 177 ps at fast_1p32V_m40C, the least of the four corners, and the ring's shorter run leaves the header
+* 208 ps at slow_1p08V_m40C, the least of the four corners, and the ring's shorter run leaves the header
 * closer to rest for the second burst
 .param high_time = 1.0n
 .param low_time = 2.0n

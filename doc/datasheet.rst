@@ -78,7 +78,7 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-TRIG must stay high for at least 1.0 ns and low for at least 2.0 ns. TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 177 ps or more at the four corners, over four stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit bcec0e6). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.019 GHz and 1.7 % of the reference burst at the four corners. With edges of 2 ns the burst moves by 0.004 GHz or less.
+TRIG must stay high for at least 1.0 ns and low for at least 2.0 ns. TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 208 ps or more at the four corners, over three stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit e861f63). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.012 GHz and 0.3 % of the reference burst at the four corners. With edges of 2 ns the burst moves by 0.008 GHz or less.
 
 .. list-table:: ook_sequencer
    :header-rows: 1

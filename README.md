@@ -76,7 +76,7 @@ The pulse bench prints OSC's high phase and the shorter of its first two low pha
 | out | output | Burst into 50 ohm, AC coupled |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 177 ps or more at the four corners, over four stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit bcec0e6). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.019 GHz and 1.7 % of the reference burst at the four corners. With edges of 2 ns the burst moves by 0.004 GHz or less.
+TOSC falls as soon as TRIG does, so a TRIG high time shorter than the code's TOSC ends the ring early, once the burst is made. At TRIG's minimum high time, with code 3, TOSC still outlasts EN's clear by 208 ps or more at the four corners, over three stage delays. The trigger bench, which no row reads and CI does not run, was run at every corner with code 3 (results/trigger/results.txt, trigger bench by results/trigger/run.sh on commit e861f63). Two bursts at TRIG's minimum high and low times, 3.0 ns apart, stay within 0.012 GHz and 0.3 % of the reference burst at the four corners. With edges of 2 ns the burst moves by 0.008 GHz or less.
 
 The sequencer ook_sequencer has the ports clk, rst_n (low-active, asserted at once and released on clk), load, data[7:0], trig and busy. load passes a synchroniser, and a rising edge of load while busy is low takes the byte once, however long load stays high. The byte goes out MSB first, one bit per clk period, as one trig pulse for each 1, starting two to three clk periods after load rises. data must be held from load's rising edge until busy rises.
 

@@ -6,4 +6,4 @@ The files under crossings/ are written by `make crossings`, which runs results/c
 
 The files under trigger/ are written by results/trigger/run.sh, which runs the trigger bench at the four locked corners with the bank code set to 3, where TOSC is longest, and writes each command with the figures it printed to results.txt. The bench's minimum TRIG high and low times are the ones the datasheet states.
 
-Each make trim run takes about 13 to 15 minutes on an idle machine with eight cores, and the trim bench gives up after 60 minutes, so the searches are run one after another. Every record was searched on the skewed ring's drawn core with the 1.95 nH filter, one after another in the order typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C and fast_1p08V_85C. The typical search ran on commit 3f4dafc, with Rf at about 4 kohm; the others ran after Rf went to about 3.5 kohm, which moved the burst by 0.01 GHz or less at the fast and slow corners on the schematic core.
+Each make trim run takes about 10 minutes on an idle machine with eight cores, and the trim bench gives up after 60 minutes, so the searches are run one after another. Every record was searched on the drawn core of commit b60f440 (skewed ring, 1.95 nH filter, 96 um M6f beside a 184 um M6, Rf of about 3.5 kohm), one after another in the order typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C, fast_1p32V_m40C and fast_1p08V_85C.
