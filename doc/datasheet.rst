@@ -187,25 +187,27 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
      - TOSC width (ps)
      - Trim rules
    * - typ_1p20V_27C
-     - 0.60
+     - 0.85
      - 1
-     - 715
-     - met (peak 6.25 GHz)
+     - 719
+     - met (peak 6.33 GHz)
    * - slow_1p08V_85C
      - 0
      - 0
-     - 926
-     - missed, peak 5.83 GHz under 5.9 GHz
+     - 927
+     - missed, peak 5.82 GHz under 5.9 GHz
    * - slow_1p08V_m40C
      - 0
      - 0
-     - 951
-     - missed, peak 5.79 GHz under 5.9 GHz
+     - 952
+     - missed, peak 5.78 GHz under 5.9 GHz
    * - fast_1p32V_m40C
-     - 0.80
-     - 2
-     - 573
-     - missed, peak 6.71 GHz over 6.6 GHz
+     - 0.90
+     - 1
+     - 455
+     - missed, peak 6.79 GHz over 6.6 GHz and DRV 47 ps under 50 ps
+
+Away from these rows the burst holds the function over VCTRL's whole range. Every point of the five searches, VCTRL from 0 V to VDD in 50 mV steps with every code, gives one DRV pulse and a burst of 179 mV or more peaking between 5.37 and 6.82 GHz, except one point that ngspice could not start (see `Known limitations`_). The range rows of the electrical characteristics hold the function's limits at every corner with VCTRL at half and all of VDD and codes 0 and 3.
 
 .. image:: peak_over_vctrl.png
    :alt: spectral peak over VCTRL at each code and corner, from the recorded trim searches
@@ -338,10 +340,11 @@ Known limitations
 
 The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner (CI run of commit 4e47533).
 
-* The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.83 GHz at slow_1p08V_85C and 5.79 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.68 to 6.82 GHz over the whole search (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
-* OSC's high phase at VCTRL 0 V is 132 ps at slow_1p08V_85C and 139 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
-* Over the VCTRL range where DRV is one pulse under 115 ps the peak moves monotonically, but that range spans only 6.03 to 6.45 GHz at typical with code 1 and 5.57 to 5.85, 5.64 to 5.79 and 6.68 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
-* With each process corner's own trim row the peak stays inside 5.7 to 6.8 GHz at most supply and temperature extremes, but at tt and ff, 1.08 V and -40 C the starved ring makes no usable pulse at its row's VCTRL, at ff, 1.08 V and 85 C DRV is 40.5 ps wide, and at ss, 1.32 V and -40 C ngspice found no operating point (make crossings, results/crossings/). A fixed VCTRL starves the header by VDD minus VCTRL, and a header gate that follows VDD at DC is the next step.
+* The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.82 GHz at slow_1p08V_85C and 5.78 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.78 to 6.82 GHz over the whole search, where DRV is 41 to 48 ps wide (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
+* OSC's high phase at VCTRL 0 V is 133 ps at slow_1p08V_85C and 140 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
+* The peak moves monotonically over VCTRL, but the fixed header M6f bounds how far VCTRL slows the ring, so it spans only 6.33 to 6.44 GHz at typical with code 1 and 5.58 to 5.83, 5.60 to 5.78 and 6.78 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
+* With each process corner's own trim row every supply and temperature extreme gives one DRV pulse and 206 mV or more, and the peak stays inside 5.7 to 6.8 GHz except at ff, 1.32 V and 85 C (6.82 GHz), where DRV is 43 ps wide. At slow transistors with best-case passives TOSC outlasts EN's clear by only 6.5 ps (make crossings on commit e861f63, results/crossings/).
 * The ring runs for the whole of TOSC, and the typical corner draws 0.950 mW at 100 MHz, inside the 1.2 mW row but over the design target of 0.9 mW (power bench, same run).
 * In two of the eight mismatch samples at typical, TOSC falls 47.0 and 47.2 ps after EN clears, just under one stage delay of 48.4 and 48.7 ps, with the burst complete (pulse bench, same run).
+* ngspice finds no operating point at slow_1p08V_m40C with VCTRL at exactly 0.250 V, so that point of the trim search has no figures. At 0.249 and 0.251 V the burst is 208 mV and peaks at 5.68 GHz (pulse bench at that corner, VCTRL overridden).
 * No planted fault covers the skewed ring or the new enable yet. The slips tried are listed in the design failures document.
