@@ -45,11 +45,11 @@ Block diagram
 Operation
 ---------
 
-With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 523 to 1090 ps over the four codes at typical (bank bench, CI run of commit 4e47533). Stage two's footer closes and n2 falls, while OSC stays at VDD because stages one and three have no footer yet. Two inverters later n1 is released and the footer of stages one and three closes, so the ring runs from one fixed starting state. The stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period, and its low phase, made of the three slow edges, about two thirds. VCTRL starves the pull-ups and lengthens both. EN rises one gate after OSC's first fall, inside OSC's first low phase, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises, and OSC's next fall returns s1 high and DRV falls, so DRV follows OSC's second high phase. That high phase arms the enable, which clears EN one gate after n1's next rise, inside OSC's second low phase. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. The ring runs until TOSC falls, and then every node returns to its idle level.
+With TOSC low every ring node sits at VDD, EN is low and DRV is held at VSS. A rising TRIG edge raises TOSC for a time that the bank code sets, 527 to 1096 ps over the four codes at typical (bank bench, CI run of commit 15d6eba). Stage two's footer closes and n2 falls, while OSC stays at VDD because stages one and three have no footer yet. Two inverters later n1 is released and the footer of stages one and three closes, so the ring runs from one fixed starting state. The stages are skewed, so OSC's high phase, made of the three fast edges, lasts about a third of the period, and its low phase, made of the three slow edges, about two thirds. VCTRL starves the pull-ups and lengthens both. EN rises one gate after OSC's first fall, inside OSC's first low phase, so stage one turns on without an edge at DRV. OSC's next rise pulls stage one's output s1 low and DRV rises, and OSC's next fall returns s1 high and DRV falls, so DRV follows OSC's second high phase. That high phase arms the enable, which clears EN one gate after n1's next rise, inside OSC's second low phase. DRV therefore makes one pulse per burst, both of whose edges come from ring transitions, and the filter shapes it into the burst at OUT. The ring runs until TOSC falls, and then every node returns to its idle level.
 
 .. include:: burst_figures.rst
 
-OSC's phases are taken at mid-supply. The high phase is the one that DRV follows, and the low phase the shorter of the two that hold EN's edges. The set and clear margins are the distances of EN's rise and fall from the nearer end of the low phase that holds each, negative outside it. The TOSC margin is the time from EN's fall to TOSC's fall, and OSC before release is OSC's lowest level from TOSC's rise to n1's first fall. At the trim rows DRV is 82, 97, 103 and 56 ps wide at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with edges of 43 ps or less, EN's margins are 42 ps or more, and the selective filter holds the peak between 5.79 and 6.71 GHz (pulse bench, CI run of commit 4e47533). A code whose TOSC ends before EN's clear plus one stage delay cuts the ring short. The bank bench counts DRV's pulses and TOSC's margin over EN's clear at every code after idle (second table above): codes 1 to 3 clear that bound at typ_1p20V_27C, every code at the two slow corners and codes 2 and 3 at fast_1p32V_m40C, where code 0 makes two DRV pulses and code 1 ends TOSC 49 ps before EN clears (same run).
+OSC's phases are taken at mid-supply. The high phase is the one that DRV follows, and the low phase the shorter of the two that hold EN's edges. The set and clear margins are the distances of EN's rise and fall from the nearer end of the low phase that holds each, negative outside it. The TOSC margin is the time from EN's fall to TOSC's fall, and OSC before release is OSC's lowest level from TOSC's rise to n1's first fall. At the trim rows DRV is 73, 98, 104 and 47 ps wide at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C, with edges of 44 ps or less, EN's margins are 37 ps or more, and the selective filter holds the peak between 5.78 and 6.79 GHz (pulse bench, CI run of commit 15d6eba). A code whose TOSC ends before EN's clear plus one stage delay cuts the ring short. The bank bench counts DRV's pulses and TOSC's margin over EN's clear at every code after idle (second table above): codes 1 to 3 clear that bound at typ_1p20V_27C and fast_1p32V_m40C and every code at the two slow corners. Code 0 ends TOSC 54 and 52 ps before EN clears at typ_1p20V_27C and fast_1p32V_m40C, where DRV still makes one pulse (same run).
 
 The first spectral null of a single pulse of width w lies at 1/w, near 10 GHz for 100 ps, and the filter falls as f cubed below its response peak, so the burst peaks between the two. The filter is selective, so the peak follows the filter more than the pulse: a broad Butterworth section at 6.5 GHz moved the peak by about -30 MHz per ps of pulse width (a hand estimate for trapezoids) and passed each corner's edge rate into it. VCTRL still tunes the peak through the pulse width.
 
@@ -218,7 +218,7 @@ Away from these rows the burst holds the function over VCTRL's whole range. Ever
 Electrical characteristics
 --------------------------
 
-The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 4e47533, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
+The tables are written by model/datasheet_tables.py from the values tables of the CI run of commit 15d6eba, and so are the tables of DRV and of the model's parameters below. Rows marked unmet miss the specification's limit and stand in signoff/pending with their cause. The source column says how each figure was made. Rows of the whole circuit simulate the drawn core's extraction (capacitance only) inside the whole circuit, with the other blocks as schematics with estimated wire loads. signoff's own values table labels these figures 'schematic', although the netlists of those runs hold the extracted core.
 
 .. include:: characteristics.rst
 
@@ -281,7 +281,7 @@ flow/run.sh takes the sequencer through the stock OpenROAD flow of the ihp-sg13g
 Layout
 ------
 
-The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length. Each device is folded into rows of at most 20 fingers. The split footer lies under the stages, the header in two rows above them with its gate cap over it, and the two Rosc resistors stand side by side past stage three. The enable and the buffer sit at the ring's OSC end, and DRV leaves at the right edge. The core measures 59.6 um by 37.7 um (2246 um2). It is DRC clean and matches its schematic in the CI run of commit 4e47533, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
+The core (ring, enable and buffer) is drawn by layout/core.py with klayout.db and the kit's PCells. Stages one and three are one cell placed twice and stage two a second cell of the same outline, in a row, with the loop tracks of OSC, n1 and n2 drawn over one length. Each device is folded into rows of at most 20 fingers. The split footer lies under the stages, the header in two rows above them with its gate cap over it, and the two Rosc resistors stand side by side past stage three. The enable and the buffer sit at the ring's OSC end, and DRV leaves at the right edge. The core measures 59.6 um by 37.7 um (2246 um2). It is DRC clean and matches its schematic in the CI run of commit 15d6eba, and its extraction (capacitance only) returns to every simulation of the whole circuit. The filter, its inductor and the decap lie outside the core.
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -338,13 +338,12 @@ The idle node is held without a resistive divider. With TOSC low both footers ar
 Known limitations
 -----------------
 
-The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner (CI run of commit 4e47533).
+The following design targets are not met. Each stands in signoff/pending with its cause, and the design failures document records what was tried. Every row of the specification is met on the whole circuit and on the core alone at every corner, and so are the range rows (CI run of commit 15d6eba).
 
 * The slow corners' peak stays under the trim window of 5.9 to 6.6 GHz at every VCTRL and code, 5.82 GHz at slow_1p08V_85C and 5.78 GHz at slow_1p08V_m40C at VCTRL 0 V, and the fast corner's over it, 6.78 to 6.82 GHz over the whole search, where DRV is 41 to 48 ps wide (results/trim). Both lie inside the specification's 5.5 to 7.0 GHz.
 * OSC's high phase at VCTRL 0 V is 133 ps at slow_1p08V_85C and 140 ps at slow_1p08V_m40C on the drawn core, against a target of 115 ps, because stage one's fall waits for OSC's slow rise. DRV follows only the part above stage one's trip and stays inside 50 to 110 ps.
 * The peak moves monotonically over VCTRL, but the fixed header M6f bounds how far VCTRL slows the ring, so it spans only 6.33 to 6.44 GHz at typical with code 1 and 5.58 to 5.83, 5.60 to 5.78 and 6.78 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
 * With each process corner's own trim row every supply and temperature extreme gives one DRV pulse and 206 mV or more, and the peak stays inside 5.7 to 6.8 GHz except at ff, 1.32 V and 85 C (6.82 GHz), where DRV is 43 ps wide. At slow transistors with best-case passives TOSC outlasts EN's clear by only 6.5 ps (make crossings on commit e861f63, results/crossings/).
-* The ring runs for the whole of TOSC, and the typical corner draws 0.950 mW at 100 MHz, inside the 1.2 mW row but over the design target of 0.9 mW (power bench, same run).
-* In two of the eight mismatch samples at typical, TOSC falls 47.0 and 47.2 ps after EN clears, just under one stage delay of 48.4 and 48.7 ps, with the burst complete (pulse bench, same run).
+* The ring runs for the whole of TOSC, and the typical corner draws 1.017 mW at 100 MHz, inside the 1.2 mW row but over the design target of 0.9 mW (power bench, same run).
 * ngspice finds no operating point at slow_1p08V_m40C with VCTRL at exactly 0.250 V, so that point of the trim search has no figures. At 0.249 and 0.251 V the burst is 208 mV and peaks at 5.68 GHz (pulse bench at that corner, VCTRL overridden).
 * No planted fault covers the skewed ring or the new enable yet. The slips tried are listed in the design failures document.
