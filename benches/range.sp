@@ -10,8 +10,7 @@ vtrig trig_drive 0 pulse(0 {vdd} 1n 100p 100p 2.4n 100n)
 .param vctrl_share = 1
 .param range_code = 0
 .param vctrl_volts = {vctrl_share * vdd}
-.param d1_level = {range_code == 1 || range_code == 3 ? vdd : 0}
-.param d2_level = {range_code >= 2 ? vdd : 0}
+.param bank_code = {range_code}
 
 .tran 2p 6n
 .save v(out) v(trig) v(xdut.drv) v(vdd) v(xdut.tosc) v(xdut.xcore.osc) v(xdut.xcore.en)
