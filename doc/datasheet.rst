@@ -207,7 +207,7 @@ Each corner has one VCTRL and one bank code, found by the trim search (`make tri
      - 455
      - missed, peak 6.79 GHz over 6.6 GHz and DRV 47 ps under 50 ps
 
-Away from these rows the burst holds the function over VCTRL's whole range. Every point of the five searches, VCTRL from 0 V to VDD in 50 mV steps with every code, gives one DRV pulse and a burst of 179 mV or more peaking between 5.37 and 6.82 GHz, except one point that ngspice could not start (see `Known limitations`_). The range rows of the electrical characteristics hold the function's limits at every corner with VCTRL at half and all of VDD and codes 0 and 3.
+Away from these rows the burst holds the function over VCTRL's whole range. Every point of the five searches, VCTRL from 0 V to VDD in 50 mV steps with every code, gives one DRV pulse and a burst of 179 mV or more peaking between 5.37 and 6.82 GHz, except one point that ngspice could not start (results/trim and results/crossings/trim, see `Known limitations`_). The range rows of the electrical characteristics hold the function's limits at every corner with VCTRL at half and all of VDD and codes 0 and 3.
 
 .. image:: peak_over_vctrl.png
    :alt: spectral peak over VCTRL at each code and corner, from the recorded trim searches
@@ -345,5 +345,5 @@ The following design targets are not met. Each stands in signoff/pending with it
 * The peak moves monotonically over VCTRL, but the fixed header M6f bounds how far VCTRL slows the ring, so it spans only 6.33 to 6.44 GHz at typical with code 1 and 5.58 to 5.83, 5.60 to 5.78 and 6.78 to 6.82 GHz at the slow and fast corners over the codes (results/trim).
 * With each process corner's own trim row every supply and temperature extreme gives one DRV pulse and 206 mV or more, and the peak stays inside 5.7 to 6.8 GHz except at ff, 1.32 V and 85 C (6.82 GHz), where DRV is 43 ps wide. At slow transistors with best-case passives TOSC outlasts EN's clear by only 6.5 ps (make crossings on commit e861f63, results/crossings/).
 * The ring runs for the whole of TOSC, and the typical corner draws 1.017 mW at 100 MHz, inside the 1.2 mW row but over the design target of 0.9 mW (power bench, same run).
-* ngspice finds no operating point at slow_1p08V_m40C with VCTRL at exactly 0.250 V, so that point of the trim search has no figures. At 0.249 and 0.251 V the burst is 208 mV and peaks at 5.68 GHz (pulse bench at that corner, VCTRL overridden).
+* ngspice finds no operating point at slow_1p08V_m40C with VCTRL at exactly 0.250 V, so that point of the trim search has no figures. At 0.249 and 0.251 V the burst is 208 mV and peaks at 5.68 GHz (pulse bench at that corner on commit b60f440, VCTRL overridden).
 * No planted fault covers the skewed ring or the new enable yet. The slips tried are listed in the design failures document.

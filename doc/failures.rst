@@ -326,8 +326,8 @@ In one CI run the core_pulse bench at typ_1p20V_27C wrote its stop time of 8 ns 
 Burst lost over the upper half of VCTRL
 ---------------------------------------
 
-With M6 at 288 um and M6f at 6 um, the burst failed once VCTRL came within a threshold of VDD. At slow_1p08V_85C with code 0 it was 143.9 mV peak-to-peak at VCTRL 0.54 V but 3.7 mV at 1.08 V, and with code 3 at 1.08 V it was 68.1 mV and 1.012 ns long (range bench at that corner on commit fc03225). M6's gate drive is VDD minus VCTRL, so near VDD only M6f fed VR. On the schematic core at that corner with VCTRL at 1.08 V, n2's rise and OSC's fall took 343 ps, OSC first fell 565 ps after TOSC rose, and at code 0 TOSC ended before OSC's second high phase, so DRV made no pulse. At code 3 OSC fell only once inside TOSC, and DRV's one pulse began when TOSC's end pulled OSC up (pulse bench, VCTRL and code overridden). The trim searches had logged these points only as rejected.
+With M6 at 288 um and M6f at 6 um, the burst failed once VCTRL came within a threshold of VDD. At slow_1p08V_85C with code 0 it was 143.9 mV peak-to-peak at VCTRL 0.54 V but 3.7 mV at 1.08 V, and with code 3 at 1.08 V it was 68.1 mV and 1.012 ns long (range bench at that corner on commit fc03225). M6's gate drive is VDD minus VCTRL, so near VDD only M6f fed VR. On the schematic core at that corner with VCTRL at 1.08 V, n2's rise and OSC's fall took 343 ps, OSC first fell 565 ps after TOSC rose, and at code 0 TOSC ended before OSC's second high phase, so DRV made no pulse. At code 3 OSC fell only once inside TOSC, and DRV's one pulse began when TOSC's end pulled OSC up (pulse bench on commit ef282bb, VCTRL and code overridden). The trim searches had logged these points only as rejected.
 
-M6f was widened at a fixed total header width, so that it alone keeps the ring inside its sequence at VCTRL = VDD. On the schematic core at the four corners with VCTRL at 0, VDD/2 and VDD and codes 0 and 3, M6f at 48 um still let TOSC fall up to 81 ps before EN's clear at typ_1p20V_27C and gave DRV 140 ps at slow_1p08V_m40C. M6f at 96 um kept DRV to one pulse of 39 to 115 ps at every point, with EN set and cleared inside OSC's first and second low phases, and moved the peak at typical by 0.10 GHz over VCTRL. M6f at 144 um and 192 um moved it by 0.05 and 0.02 GHz (pulse bench on the schematic core, VCTRL and code overridden). M6f is 96 um beside a 184 um M6, drawn as the left 24 fingers of both header rows, and the drawn core keeps its outline.
+M6f was widened at a fixed total header width, so that it alone keeps the ring inside its sequence at VCTRL = VDD. On the schematic core at the four corners with VCTRL at 0, VDD/2 and VDD and codes 0 and 3, M6f at 48 um still let TOSC fall up to 81 ps before EN's clear at typ_1p20V_27C and gave DRV 140 ps at slow_1p08V_m40C. M6f at 96 um kept DRV to one pulse of 39 to 115 ps at every point, with EN set and cleared inside OSC's first and second low phases, and moved the peak at typical by 0.10 GHz over VCTRL. M6f at 144 um and 192 um moved it by 0.05 and 0.02 GHz (pulse bench on the schematic core of commit 3e6a3c5, header widths, VCTRL and code overridden). M6f is 96 um beside a 184 um M6, drawn as the left 24 fingers of both header rows, and the drawn core keeps its outline.
 
-On the drawn core the range rows then held at the four corners, with 179 mV or more (range bench at each corner on the tree of commit b60f440), and every point of the five trim searches gave one DRV pulse, except one at slow_1p08V_m40C with VCTRL at exactly 0.250 V, where ngspice found no operating point while 0.249 and 0.251 V each gave 208 mV (results/trim, and the pulse bench with VCTRL overridden). The fixed header costs tuning range. The peak now moves by only 0.11 GHz over VCTRL at typical with code 1, and the fast corner's DRV is 41 to 48 ps wide at every VCTRL, against 56 ps at its former row (results/trim).
+On the drawn core the range rows then held at the four corners, with 179 mV or more (range bench at each corner on the tree of commit b60f440), and every point of the five trim searches gave one DRV pulse, except one at slow_1p08V_m40C with VCTRL at exactly 0.250 V, where ngspice found no operating point while 0.249 and 0.251 V each gave 208 mV (results/trim, and the pulse bench on commit b60f440 with VCTRL overridden). The fixed header costs tuning range. The peak now moves by only 0.11 GHz over VCTRL at typical with code 1, and the fast corner's DRV is 41 to 48 ps wide at every VCTRL, against 56 ps at its former row (results/trim).

@@ -41,7 +41,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of this t
 
 Every row of the specification is met at every corner, and so are the range rows, which hold the function's limits with VCTRL at half and all of VDD and codes 0 and 3 (their burst durations are 0.29 to 0.48 ns and their line PSD -44.3 dBm/MHz or lower). The sequencer's testbench and reset test report no failed check and no unknown output, on the RTL and on the routed netlist, and the stock OpenROAD flow routes it with no routing or antenna violation and leaves 0.2478 ns of slack at the slow corner and 0.0755 ns at the fast one, both hold slack (same run). At 200 MHz with a clock of 45 to 55 % duty cycle, trig's shortest high and low times, 2.0148 ns and 2.1508 ns at the slow corner (flow bench run on commit 1e55c98), clear TRIG's minimum times of 1.0 ns and 2.0 ns. Over eight mismatch samples at typical, the spectral peak lies between 6.32 and 6.35 GHz, the -10 dB bandwidth between 5.90 and 6.13 GHz and the peak-to-peak output between 323 and 330 mV. The core alone (signoff/core.toml, same run) is DRC clean and matches its schematic, and its spectral peak reads 6.33, 5.81, 5.77 and 6.78 GHz, with EN's set and clear margins of 37 ps or more at typ_1p20V_27C, slow_1p08V_85C, slow_1p08V_m40C and fast_1p32V_m40C.
 
-The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run on the drawn core. The typical corner meets every trim rule. At the slow corners the ring runs unstarved at VCTRL 0 V and still peaks under the trim window of 5.9 to 6.6 GHz, and at both fast corners no VCTRL brings the peak under 6.6 GHz, so those rows are the best rejected points, each inside the specification's own limits. Every point of every search, VCTRL from 0 V to VDD in 50 mV steps with every code, gives one DRV pulse, except one point at slow_1p08V_m40C (VCTRL exactly 0.250 V) where ngspice found no operating point.
+The trim rows are in benches/trim.spice, written from the searches under results/trim/ by model/trim_table.py. Every search was run on the drawn core. The typical corner meets every trim rule. At the slow corners the ring runs unstarved at VCTRL 0 V and still peaks under the trim window of 5.9 to 6.6 GHz, and at both fast corners no VCTRL brings the peak under 6.6 GHz, so those rows are the best rejected points, each inside the specification's own limits. Every point of every search, VCTRL from 0 V to VDD in 50 mV steps with every code, gives one DRV pulse, except one point at slow_1p08V_m40C (VCTRL exactly 0.250 V) where ngspice found no operating point (results/trim and results/crossings/trim).
 
 | Corner | VCTRL (V) | Code | TOSC width (ps) | Peak in the search (GHz) | Trim rules |
 |---|---|---|---|---|---|
